@@ -1,0 +1,45 @@
+* buf_stb: loop gain of the mid-rail reference buffer with its real load
+.include cells/pb_vref.spice
+.include cells/pb_amp.spice
+
+* padbalancer, with the buffer loop broken between its output and its sense input
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+XLS vddl vdd 0 en en5 en5b pb_ls
+XBIAS vdd 0 en5 en5b ibref ibamp ibdrv pb_bias
+XVREF vdd 0 en5 en5b ibref vref vrefs pb_vref
+XAMP vdd 0 e vref vo vo eng engb ibamp pb_amp
+XDRV vdd 0 e vo en5 en5b ibdrv eng engb pb_driver
+CWVREF vref 0 30f
+CWE e 0 50f
+VPRB vref vrefs DC 0 AC 1
+IPRB 0 vrefs DC 0 AC 0
+
+Ven ensrc 0 {vddl}
+Ren ensrc en 1k
+Rs e el 2k
+Cdl el ret 2.2u
+Vret ret 0 {vdd/2}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alter @VPRB[acmag] = 1
+alter @IPRB[acmag] = 0
+ac dec 20 10 100Meg
+let vx1 = v(vref)
+let vy1 = v(vrefs)
+set first = $curplot
+alter @VPRB[acmag] = 0
+alter @IPRB[acmag] = 1
+ac dec 20 10 100Meg
+let vxr = real({$first}.vx1)
+let vxi = imag({$first}.vx1)
+let vyr = real({$first}.vy1)
+let vyi = imag({$first}.vy1)
+let ir = real(i(VPRB))
+let ii = imag(i(VPRB))
+wrdata buf_stb_0.dat vxr vxi vyr vyi ir ii
+.endc
+.end

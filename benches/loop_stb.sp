@@ -1,0 +1,54 @@
+* loop_stb: loop gain of the whole IPCC loop with a driver conducting
+.include cells/pb_vref.spice
+.include cells/pb_amp.spice
+
+* padbalancer and pb_core, with the loop broken between the OTA output and the feedback side
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+XLS vddl vdd 0 en en5 en5b pb_ls
+XBIAS vdd 0 en5 en5b ibref ibamp ibdrv pb_bias
+XVREF vdd 0 en5 en5b ibref vref vref pb_vref
+XAMP vdd 0 e vref vo vof eng engb ibamp pb_amp
+XDRV vdd 0 e vof en5 en5b ibdrv eng engb pb_driver
+CWVREF vref 0 30f
+CWE e 0 50f
+VPRB vo vof DC 0 AC 1
+IPRB 0 vof DC 0 AC 0
+
+Ven ensrc 0 {vddl}
+Ren ensrc en 1k
+Rs e el 2k
+Cdl el ret 2.2u
+Vret ret 0 {vdd/2}
+
+* the driver's DC current: Cdl is open at DC, so this source alone sets it
+Idrv e 0 DC 10u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let k = 0
+foreach current 10u 80u -10u -80u
+  alter Idrv dc = $current
+  alter @VPRB[acmag] = 1
+  alter @IPRB[acmag] = 0
+  ac dec 20 10 100Meg
+  let vx1 = v(vo)
+  let vy1 = v(vof)
+  set first = $curplot
+  alter @VPRB[acmag] = 0
+  alter @IPRB[acmag] = 1
+  ac dec 20 10 100Meg
+  let vxr = real({$first}.vx1)
+  let vxi = imag({$first}.vx1)
+  let vyr = real({$first}.vy1)
+  let vyi = imag({$first}.vy1)
+  let ir = real(i(VPRB))
+  let ii = imag(i(VPRB))
+  set index = "$&k"
+  wrdata loop_stb_{$index}.dat vxr vxi vyr vyi ir ii
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Figures of the padbalancer testbenches, from the tables their decks write with wrdata."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+# electrode and bench conventions
+EDGE_CURRENT = 1e-6
+WINDOW = 0.1
+WAKE_BAND = 0.010
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns, min_rows=2):
+    """Read a wrdata table and return the named columns as float arrays."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 1 + min_rows:
+        raise MeasureError(f"{path}: fewer than {min_rows} rows")
+    names = [name.lower() for name in lines[0]]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    table = {}
+    for column in columns:
+        if column.lower() not in names:
+            raise MeasureError(f"{path}: no column {column}")
+        table[column] = data[:, names.index(column.lower())]
+    return table
+
+
+def crossing(t, v, level, rising=True, after=None):
+    """First time after `after` at which v crosses level in the given direction."""
+    start = 0 if after is None else int(np.searchsorted(t, after))
+    for k in range(max(start, 1), len(t)):
+        a, b = v[k - 1] - level, v[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            return t[k - 1] + (t[k] - t[k - 1]) * a / (a - b)
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+
+
+def value_at(t, v, when):
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"time {when:g} outside the run")
+    return float(np.interp(when, t, v))
+
+
+def last_outside(t, v, centre, band, start, stop):
+    """Last time in [start, stop] at which |v - centre| exceeds band, or start if never."""
+    mask = (t >= start) & (t <= stop)
+    if not np.any(mask):
+        raise MeasureError("empty interval")
+    outside = np.abs(v[mask] - centre) > band
+    if not np.any(outside):
+        return start
+    index = np.nonzero(mask)[0][np.nonzero(outside)[0][-1]]
+    if index + 1 >= len(t) or t[index + 1] > stop:
+        raise MeasureError("still outside the band at the end of the interval")
+    a = abs(v[index] - centre) - band
+    b = abs(v[index + 1] - centre) - band
+    return t[index] + (t[index + 1] - t[index]) * a / (a - b)
+
+
+def mean_over(t, v, start, stop):
+    mask = (t >= start) & (t <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("too few points to average")
+    return float(np.trapezoid(v[mask], t[mask]) / (t[mask][-1] - t[mask][0]))
+
+
+# ---------------------------------------------------------------------------------------
+# benches
+
+def gap(folder):
+    """Settling of the residue (voltage across Cdl) after the gap starts at EN rising."""
+    table = read_table(os.path.join(folder, "gap.dat"), ["time", "v(en)", "residue", "v(vddl)"])
+    t = table["time"]
+    t_gap = crossing(t, table["v(en)"], 0.5 * table["v(vddl)"][0])
+    settle = last_outside(t, table["residue"], 0.0, WINDOW, t_gap, t[-1]) - t_gap
+    return {
+        "settle_ms": settle * 1e3,
+        "residue_end_mv": table["residue"][-1] * 1e3,
+    }
+
+
+def window_edges(x, current):
+    """Window edges from a sweep of x = V(E) - VDD/2 against the electrode current.
+
+    The current is positive where the macro sinks from E (x above the window). The upper edge
+    is where the sink current reaches EDGE_CURRENT, the lower one (a magnitude) where the
+    source current does, each searched outwards from the point of least current.
+    """
+    order = np.argsort(x)
+    x, current = x[order], current[order]
+    centre = int(np.argmin(np.abs(current)))
+    hi = lo = None
+    for k in range(centre + 1, len(x)):
+        if current[k] >= EDGE_CURRENT:
+            a, b = current[k - 1], current[k]
+            hi = x[k - 1] + (x[k] - x[k - 1]) * (EDGE_CURRENT - a) / (b - a)
+            break
+    for k in range(centre - 1, -1, -1):
+        if current[k] <= -EDGE_CURRENT:
+            a, b = current[k + 1], current[k]
+            lo = x[k + 1] + (x[k] - x[k + 1]) * (-EDGE_CURRENT - a) / (b - a)
+            break
+    if hi is None or lo is None:
+        raise MeasureError("the sweep does not reach 1 uA on both sides")
+    return hi, -lo
+
+
+def window(folder):
+    """Window edges from a slow triangular sweep: down to the low end, up to the high end, back.
+
+    Each edge is taken on the way up and on the way down and the two are averaged, so the
+    loop's lag behind the ramp cancels to first order.
+    """
+    table = read_table(os.path.join(folder, "window.dat"), ["time", "x", "isink"])
+    x, current = table["x"], table["isink"]
+    low, high = int(np.argmin(x)), int(np.argmax(x))
+    if not 0 < low < high < len(x) - 1:
+        raise MeasureError("the sweep is not down, up and down again")
+    rising = window_edges(x[low:high + 1], current[low:high + 1])
+    falling = window_edges(np.concatenate((x[:low + 1], x[high:])),
+                           np.concatenate((current[:low + 1], current[high:])))
+    return {"edge_hi_mv": 0.5 * (rising[0] + falling[0]) * 1e3,
+            "edge_lo_mv": 0.5 * (rising[1] + falling[1]) * 1e3}
+
+
+def leak(folder):
+    table = read_table(os.path.join(folder, "leak.dat"), ["time", "ie"])
+    t = table["time"]
+    return {"ie_zero_na": mean_over(t, table["ie"], t[-1] - 100e-6, t[-1]) * 1e9}
+
+
+def supply(folder, name, scale, unit):
+    table = read_table(os.path.join(folder, f"{name}.dat"), ["time", "idd"])
+    t = table["time"]
+    return {f"idd_{unit}": mean_over(t, table["idd"], t[-1] - 100e-6, t[-1]) * scale}
+
+
+def wake(folder):
+    """Wake-up time and the charge that each enable edge puts into the electrode.
+
+    Wake-up counts from EN rising to the later of ENG rising and VO settling for good within
+    10 mV of its value just before EN falls, so a macro whose release never comes fails.
+    Charge is the macro's current into E integrated across each edge, less the leakage that
+    the settled macro shows over the same length of time. The pin current is used rather
+    than Cdl because the stimulator's last edge overlaps EN rising.
+    """
+    table = read_table(os.path.join(folder, "wake.dat"),
+                       ["time", "v(en)", "eng", "vo", "imacro", "v(vddl)", "v(vdd)"])
+    t = table["time"]
+    half = 0.5 * table["v(vddl)"][0]
+    t_on = crossing(t, table["v(en)"], half, rising=True)
+    t_off = crossing(t, table["v(en)"], half, rising=False, after=t_on)
+    t_eng = crossing(t, table["eng"], 0.5 * table["v(vdd)"][0], rising=True, after=t_on)
+    if t_eng > t_off:
+        raise MeasureError("ENG did not rise while EN was high")
+    final = value_at(t, table["vo"], t_off - 1e-6)
+    settled = last_outside(t, table["vo"], final, WAKE_BAND, t_on, t_off - 1e-6)
+    wake_time = max(settled, t_eng) - t_on
+
+    span = 100e-6
+    if t_off - t_on < 3 * span or t[-1] - t_off < span:
+        raise MeasureError("the run is too short around the enable edges")
+    current = table["imacro"]
+    leakage = mean_over(t, current, t_off - 1e-6 - span, t_off - 1e-6)
+
+    def charge(start):
+        return integral(t, current, start - 1e-6, start + span) - leakage * (span + 1e-6)
+
+    return {"wake_us": wake_time * 1e6, "q_on_nc": charge(t_on) * 1e9,
+            "q_off_nc": charge(t_off) * 1e9}
+
+
+def integral(t, v, start, stop):
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("integral outside the run")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.trapezoid(values, times))
+
+
+def loop_gain(vx, vy, iprobe):
+    """Middlebrook's double injection at a break x|y.
+
+    vx, vy: node voltages with the series source (x minus y) driven; iprobe: current through
+    that source from x to y with a unit current injected into y. Returns T(jw).
+    """
+    tv = -vx / vy
+    ti = -iprobe / (1 + iprobe)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(freq, gain):
+    """Phase margin at the first unity crossing of |T|, phase unwrapped from DC."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * round(phase[0] / 360)
+    for k in range(1, len(freq)):
+        if magnitude[k] < 1 <= magnitude[k - 1]:
+            a = math.log(magnitude[k - 1])
+            b = math.log(magnitude[k])
+            share = a / (a - b)
+            return 180 + phase[k - 1] + (phase[k] - phase[k - 1]) * share
+    raise MeasureError("loop gain does not cross one")
+
+
+def stb(folder, name):
+    """Least phase margin over the operating points that the deck wrote (name_0.dat, ...)."""
+    margins = []
+    index = 0
+    while os.path.isfile(os.path.join(folder, f"{name}_{index}.dat")):
+        table = read_table(os.path.join(folder, f"{name}_{index}.dat"),
+                           ["frequency", "vxr", "vxi", "vyr", "vyi", "ir", "ii"])
+        gain = loop_gain(table["vxr"] + 1j * table["vxi"], table["vyr"] + 1j * table["vyi"],
+                         table["ir"] + 1j * table["ii"])
+        margins.append(phase_margin(table["frequency"], gain))
+        index += 1
+    if not margins:
+        raise MeasureError(f"no {name}_0.dat")
+    return {"pm_deg": min(margins)}
+
+
+def startup(folder):
+    """Start-up time of the bias, judged against an EN-high operating point solved apart.
+
+    The deck writes the operating point's branch voltage (startup_op.dat) and the transient
+    from sleep (startup.dat). A reference below FLOOR_V means the operating point found the
+    zero-current state, so the run fails rather than calling a dead bias started.
+    """
+    reference = read_table(os.path.join(folder, "startup_op.dat"), ["vres"], min_rows=1)["vres"][0]
+    if reference < STARTUP_FLOOR_V:
+        raise MeasureError(f"EN-high operating point carries no bias current ({reference:g} V)")
+    table = read_table(os.path.join(folder, "startup.dat"), ["time", "v(en)", "vres", "v(vddl)"])
+    t = table["time"]
+    t_on = crossing(t, table["v(en)"], 0.5 * table["v(vddl)"][0])
+    started = last_outside(t, table["vres"], reference, 0.1 * reference, t_on, t[-1])
+    return {"t_start_us": (started - t_on) * 1e6}
+
+
+# the beta multiplier's resistor carries about 100 nA of branch current across some 100 kOhm
+STARTUP_FLOOR_V = 2e-3
+
+BENCHES = {
+    "gap": gap,
+    "window": window,
+    "leak": leak,
+    "active": lambda folder: supply(folder, "active", 1e6, "ua"),
+    "sleep": lambda folder: supply(folder, "sleep", 1e9, "na"),
+    "vddl_loss": lambda folder: supply(folder, "vddl_loss", 1e9, "na"),
+    "vdd_ramp": lambda folder: supply(folder, "vdd_ramp", 1e9, "na"),
+    "wake": wake,
+    "buf_stb": lambda folder: stb(folder, "buf_stb"),
+    "amp_stb": lambda folder: stb(folder, "amp_stb"),
+    "loop_stb": lambda folder: stb(folder, "loop_stb"),
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.stderr.write(f"usage: measure.py {{{'|'.join(BENCHES)}}}\n")
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        sys.stderr.write(f"measure.py {argv[1]}: {error}\n")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

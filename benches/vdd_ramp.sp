@@ -1,0 +1,24 @@
+* vdd_ramp: VDD comes up while the logic supply is missing; the macro must come up asleep
+.include cells/pb_vref.spice
+.include cells/pb_amp.spice
+.include cells/pb_core.spice
+.include cells/padbalancer.spice
+
+Vdd vdd 0 PWL(0 0 10u 0 20u {vdd})
+Vddl vddl 0 0
+Xdut vddl vdd 0 en e padbalancer
+Ren 0 en 1k
+
+Rs e el 2k
+Cdl el ret 2.2u
+Vret ret 0 PWL(0 0 10u 0 20u {vdd/2})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1u 500u 0 2u
+let idd = -i(Vdd) - i(Vddl)
+wrdata vdd_ramp.dat idd
+.endc
+.end

@@ -1,0 +1,34 @@
+* wake: wake-up of the amplifier and charge per enable edge, zero residue
+.include cells/pb_vref.spice
+.include cells/pb_amp.spice
+.include cells/pb_core.spice
+.include cells/padbalancer.spice
+
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+Xdut vddl vdd 0 en epin padbalancer
+* the macro's own current into the electrode
+Vsense epin e 0
+
+* one balanced pulse asleep, awake from 220 us to 720 us
+Ven ensrc 0 PWL(0 0 220u 0 220.005u {vddl} 720u {vddl} 720.005u 0)
+Ren ensrc en 1k
+
+Rs e el 2k
+Cdl el ret 2.2u
+Vret ret 0 {vdd/2}
+.ic v(el)={vdd/2}
+Istim ret e PWL(0 0 20u 0 21u -0.8m 120u -0.8m 121u 0.8m 220u 0.8m 221u 0)
+Rstim e ret 10Meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 870u 0 0.5u
+let eng = v(xdut.xcore.eng)
+let vo = v(xdut.vo)
+let imacro = i(Vsense)
+wrdata wake.dat v(en) eng vo imacro v(vddl) v(vdd)
+.endc
+.end

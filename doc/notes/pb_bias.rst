@@ -1,0 +1,27 @@
+pb_bias design notes
+====================
+
+Plain pfet mirror copied the core with a 9 % error
+--------------------------------------------------
+
+The first cut mirrored the outputs straight from the diode XMP2 with unit pfets of W=1 L=10
+and no cascodes. XMP2 sits at one Vsg (about 1.1 V) while the outputs and XMP1 see 3.5 to
+4.5 V. In weak inversion the drain voltage moves the current through DIBL, so at tt the
+outputs carried 2.5 x 1.09 times the branch current and XMP1 carried 9 % more than XMP2.
+The error was 8 to 9 % at every corner, on top of a corner spread that already used most of
+the +-30 %, and IBAMP came to 420 nA at ff_hot with a 1 V load. We added the cascode bias
+branch (XMP3, XMP3C, XMN3) and cascoded XMP1 and every output, so every main pfet has the
+same source-drain voltage as XMP2. Against the branch current read across the resistor,
+the ratio is now 2.51 at ss_cold and 2.54 at tt. At ff_hot it reads 2.59 with the load at
+1.5 V and 2.73 at 0.5 V. The extra current is impact ionization in the output cascodes and
+in XMN2, which see about 3.8 V from drain to source.
+
+Resistor centred for the corner spread
+--------------------------------------
+
+With 24 resistor units the outputs came to 280 nA at tt and 388 nA at ff_hot (0.5 V load),
+55 % above target. The multiplier runs close to weak inversion, so its current follows T/R,
+and ff_hot combines 70 C with low resistors while ss_cold has 0 C with high ones. That spread
+is about 1.7 : 1 from ss_cold to ff_hot, so the nominal has to sit below 250 nA to keep both
+ends inside +-30 %. With 30 units the outputs are 226 nA at tt, 185 nA at ss_cold and 301 to
+316 nA at ff_hot.

@@ -1,0 +1,39 @@
+pb_ota design notes
+===================
+
+These are the first sizings of the OTA that did not work, with the cause and the fix that is now in
+the cell.
+
+Phase margin of the first sizing
+--------------------------------
+
+The first cut had four W=8 L=8 fingers a side and a plain stacked mirror, and its unity-gain phase
+margin was 27 to 32 deg at 1 MHz. The model gives each long pair finger about 44 fF of
+drain-to-gate transcapacitance, so INN couples straight into D with the wrong sign, and the slow
+mirror passes it on to X. We cut the pair to 192 um2 a side, added 0.5 pF from D to VDD and raised
+the nulling resistor to about 250 kOhm. The margin is now 60 deg at tt and 53 deg at ff_hot.
+
+Nulling resistor too large
+--------------------------
+
+With 600 um of res_high_po the zero flattened the loop gain just under 0 dB above the crossover,
+and at ss_cold the gain margin was 2.4 dB. Five 51 kOhm units keep the gain margin above 8 dB at
+every corner.
+
+Systematic offset
+-----------------
+
+The systematic offset was 0.38 to 0.50 mV. XM6 runs in weak inversion while the mirror has 0.5 V of
+overdrive, so X sits 0.4 V above D, and with a first-stage gain near 1000 that is 0.4 mV at the
+input. Moving XM6 into strong inversion to match cost 20 deg of phase margin. Instead the pair got
+nmos cascodes with their gates on D, and the mirror became a self-cascode. The offset is now 0.11 to
+0.15 mV.
+
+Second stage turning on without bias
+------------------------------------
+
+The first off-state pull-up on X was a pfet held off (W=2 L=0.5), relying on its leakage. With IB
+at VSS and INP 0.3 V above INN, the pair passed the tail's leakage from X, X fell to 1.8 V and XM6
+sourced 1.4 mA into OUT. Leakage against leakage decides nothing here. XMPX now clamps X to VDD
+whenever G is low, and G is held up only by a mirror of IB. X stays at VDD for any input and OUT
+voltage with IB at VSS.

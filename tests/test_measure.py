@@ -1,0 +1,286 @@
+"""Tests of the bench measurements on signals with known answers."""
+
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+# tables
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.gap(str(tmp_path))
+
+
+@pytest.mark.parametrize("case", ["garbled_number.dat", "short_row.dat", "header_only.dat"])
+def test_garbled_table_fails(tmp_path, case):
+    shutil.copy(os.path.join(CASES, case), tmp_path / "gap.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.gap(str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    t = np.linspace(0, 1e-3, 50)
+    write_table(tmp_path / "gap.dat", {"time": t, "v(en)": t, "v(vddl)": t})
+    with pytest.raises(measure.MeasureError):
+        measure.gap(str(tmp_path))
+
+
+# gap
+
+def gap_table(path, start, tau):
+    t = np.linspace(0, 10e-3, 20001)
+    t_gap = 0.21e-3
+    en = np.where(t < t_gap, 0.0, 1.8)
+    residue = np.where(t < t_gap, start, start * np.exp(-(t - t_gap) / tau))
+    write_table(path, {"time": t, "v(en)": en, "residue": residue, "v(vddl)": np.full_like(t, 1.8)})
+    return t_gap
+
+
+@pytest.mark.parametrize("start", [0.2, -0.2])
+def test_gap_settle_known(tmp_path, start):
+    tau = 4.4e-3
+    gap_table(tmp_path / "gap.dat", start, tau)
+    figures = measure.gap(str(tmp_path))
+    assert figures["settle_ms"] == pytest.approx(tau * math.log(2) * 1e3, rel=2e-3)
+    expected_end = start * math.exp(-(10e-3 - 0.21e-3) / tau) * 1e3
+    assert figures["residue_end_mv"] == pytest.approx(expected_end, rel=1e-3)
+
+
+def test_gap_never_settles_fails(tmp_path):
+    gap_table(tmp_path / "gap.dat", 0.5, 20e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.gap(str(tmp_path))
+
+
+# window
+
+def sweep(edge_hi, edge_lo):
+    x = np.linspace(-0.15, 0.15, 601)
+    k = 2e-3
+    current = np.where(x > edge_hi, k * (x - edge_hi) ** 2, 0.0)
+    current = np.where(x < -edge_lo, -k * (x + edge_lo) ** 2, current)
+    return x, current, math.sqrt(1e-6 / k)
+
+
+def test_window_edges_known():
+    x, current, overdrive = sweep(0.045, 0.030)
+    hi, lo = measure.window_edges(x, current)
+    assert hi == pytest.approx(0.045 + overdrive, abs=2e-4)
+    assert lo == pytest.approx(0.030 + overdrive, abs=2e-4)
+
+
+def test_window_edges_unequal_both_orders():
+    x, current, _ = sweep(0.050, 0.030)
+    hi_a, lo_a = measure.window_edges(x, current)
+    x, current, _ = sweep(0.030, 0.050)
+    hi_b, lo_b = measure.window_edges(x, current)
+    assert hi_a > lo_a and hi_b < lo_b
+    assert hi_a == pytest.approx(lo_b, abs=1e-6) and lo_a == pytest.approx(hi_b, abs=1e-6)
+
+
+def test_window_swapped_sign_fails():
+    x, current, _ = sweep(0.045, 0.030)
+    with pytest.raises(measure.MeasureError):
+        measure.window_edges(x, -current)
+
+
+def test_window_reads_triangle(tmp_path):
+    # a lagging loop: the current follows x late by the same shift on every ramp
+    t = np.linspace(0, 6.2e-3, 6201)
+    x = np.interp(t, [0, 0.2e-3, 1.7e-3, 4.7e-3, 6.2e-3], [0, 0, -0.15, 0.15, 0])
+    slope = np.gradient(x, t)
+    lag = 2e-6
+    _, _, overdrive = sweep(0.045, 0.040)
+    seen = x - slope * lag
+    current = np.where(seen > 0.045, 2e-3 * (seen - 0.045) ** 2, 0.0)
+    current = np.where(seen < -0.040, -2e-3 * (seen + 0.040) ** 2, current)
+    write_table(tmp_path / "window.dat", {"time": t, "x": x, "isink": current})
+    figures = measure.window(str(tmp_path))
+    assert figures["edge_hi_mv"] == pytest.approx((0.045 + overdrive) * 1e3, abs=0.05)
+    assert figures["edge_lo_mv"] == pytest.approx((0.040 + overdrive) * 1e3, abs=0.05)
+
+
+def test_window_one_way_sweep_fails(tmp_path):
+    x, current, _ = sweep(0.045, 0.040)
+    write_table(tmp_path / "window.dat", {"time": np.arange(len(x)) * 1e-6, "x": x,
+                                          "isink": current})
+    with pytest.raises(measure.MeasureError):
+        measure.window(str(tmp_path))
+
+
+# currents
+
+def test_supply_average_known(tmp_path):
+    t = np.linspace(0, 500e-6, 1001)
+    idd = np.where(t < 390e-6, 10e-6, 5e-6)
+    write_table(tmp_path / "active.dat", {"time": t, "idd": idd})
+    assert measure.supply(str(tmp_path), "active", 1e6, "ua")["idd_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_leak_sign_kept(tmp_path):
+    t = np.linspace(0, 600e-6, 601)
+    write_table(tmp_path / "leak.dat", {"time": t, "ie": np.full_like(t, -1.5e-9)})
+    assert measure.leak(str(tmp_path))["ie_zero_na"] == pytest.approx(-1.5, rel=1e-6)
+
+
+# wake
+
+def wake_table(path, t_eng, tau, q_on=0.0, q_off=0.0, eng_rises=True, leakage=0.0):
+    t = np.linspace(0, 870e-6, 87001)
+    t_on, t_off = 220e-6, 720e-6
+    en = np.where((t >= t_on) & (t < t_off), 1.8, 0.0)
+    eng = np.where((t >= t_eng) & (t < t_off) & eng_rises, 5.0, 0.0)
+    vo = np.where(t < t_on, 2.5, 2.5 + 0.2 * np.exp(-(t - t_on) / tau))
+    # each edge's charge as a 2 us square pulse of current, on a constant leakage
+    imacro = np.full_like(t, leakage)
+    imacro += np.where((t >= t_on + 1.005e-6) & (t < t_on + 3.005e-6), q_on / 2e-6, 0.0)
+    imacro += np.where((t >= t_off + 1.005e-6) & (t < t_off + 3.005e-6), q_off / 2e-6, 0.0)
+    write_table(path, {"time": t, "v(en)": en, "eng": eng, "vo": vo, "imacro": imacro,
+                       "v(vddl)": np.full_like(t, 1.8), "v(vdd)": np.full_like(t, 5.0)})
+
+
+def test_wake_settling_known(tmp_path):
+    tau = 5e-6
+    wake_table(tmp_path / "wake.dat", 225e-6, tau)
+    figures = measure.wake(str(tmp_path))
+    assert figures["wake_us"] == pytest.approx(tau * math.log(20) * 1e6, rel=2e-2)
+
+
+def test_wake_counts_from_release(tmp_path):
+    wake_table(tmp_path / "wake.dat", 260e-6, 1e-6)
+    assert measure.wake(str(tmp_path))["wake_us"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_wake_without_release_fails(tmp_path):
+    wake_table(tmp_path / "wake.dat", 260e-6, 1e-6, eng_rises=False)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(str(tmp_path))
+
+
+def test_wake_charge_known(tmp_path):
+    wake_table(tmp_path / "wake.dat", 225e-6, 1e-6, q_on=0.3e-9, q_off=-0.6e-9, leakage=2e-9)
+    figures = measure.wake(str(tmp_path))
+    assert figures["q_on_nc"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["q_off_nc"] == pytest.approx(-0.6, abs=1e-3)
+
+
+# loop gain
+
+def two_pole(freq, dc_gain, pole1, pole2):
+    s = 1j * freq
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def probe_runs(gain, source_impedance, load_impedance):
+    """Node voltages and probe current of an amplifier loop broken at x|y (see loop_gain)."""
+    amplifier = gain * (load_impedance + source_impedance) / load_impedance
+    k = 1 + amplifier + source_impedance / load_impedance
+    vy1 = -1 / k
+    vx1 = vy1 + 1
+    vy2 = source_impedance / k
+    iprobe = vy2 / load_impedance - 1
+    return vx1, vy1, iprobe
+
+
+def write_stb(path, freq, gain):
+    vx, vy, current = probe_runs(gain, 1e3 * (1 + 0.3j), 5e4 * (1 - 0.1j))
+    write_table(path, {"frequency": freq, "vxr": vx.real, "vxi": vx.imag, "vyr": vy.real,
+                       "vyi": vy.imag, "ir": current.real, "ii": current.imag})
+
+
+def expected_margin(freq, gain):
+    magnitude = np.abs(gain)
+    k = int(np.nonzero(magnitude < 1)[0][0])
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    return 180 + np.interp(0, [-math.log(magnitude[k - 1]), -math.log(magnitude[k])],
+                           [phase[k - 1], phase[k]])
+
+
+def test_loop_gain_recovered():
+    freq = np.logspace(1, 8, 141)
+    gain = two_pole(freq, 1e4, 1e2, 1e6)
+    vx, vy, current = probe_runs(gain, 2e3 * (1 - 0.2j), 3e4 * (1 + 0.5j))
+    assert np.allclose(measure.loop_gain(vx, vy, current), gain, rtol=1e-9)
+
+
+def test_phase_margin_known():
+    freq = np.logspace(1, 8, 1401)
+    gain = two_pole(freq, 1e4, 1e2, 1e6)
+    # crossover near 1 MHz, where the second pole adds about 45 degrees
+    assert measure.phase_margin(freq, gain) == pytest.approx(expected_margin(freq, gain), abs=0.1)
+    assert 40 < measure.phase_margin(freq, gain) < 60
+
+
+def test_stb_takes_least_margin_both_orders(tmp_path):
+    freq = np.logspace(1, 8, 1401)
+    good = two_pole(freq, 1e4, 1e2, 1e7)
+    poor = two_pole(freq, 1e4, 1e2, 3e5)
+    for first, second in ((good, poor), (poor, good)):
+        write_stb(tmp_path / "loop_stb_0.dat", freq, first)
+        write_stb(tmp_path / "loop_stb_1.dat", freq, second)
+        margin = measure.stb(str(tmp_path), "loop_stb")["pm_deg"]
+        assert margin == pytest.approx(expected_margin(freq, poor), abs=0.2)
+
+
+def test_stb_without_runs_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.stb(str(tmp_path), "amp_stb")
+
+
+def test_phase_margin_no_crossing_fails():
+    freq = np.logspace(1, 3, 21)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, two_pole(freq, 1e4, 1e6, 1e7))
+
+
+# start-up
+
+def startup_tables(folder, reference, tau, final=None):
+    final = reference if final is None else final
+    write_table(folder / "startup_op.dat", {"vdd": [5.0], "vres": [reference]})
+    t = np.linspace(0, 120e-6, 12001)
+    t_on = 20e-6
+    en = np.where(t < t_on, 0.0, 1.8)
+    vres = np.where(t < t_on, 0.0, final * (1 - np.exp(-(t - t_on) / tau)))
+    write_table(folder / "startup.dat", {"time": t, "v(en)": en, "vres": vres,
+                                         "v(vddl)": np.full_like(t, 1.8)})
+
+
+def test_startup_known(tmp_path):
+    startup_tables(tmp_path, 0.01, 3e-6)
+    assert measure.startup(str(tmp_path))["t_start_us"] == pytest.approx(3 * math.log(10), rel=1e-2)
+
+
+def test_startup_dead_reference_fails(tmp_path):
+    startup_tables(tmp_path, 1e-6, 3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(str(tmp_path))
+
+
+def test_startup_never_reaching_reference_fails(tmp_path):
+    startup_tables(tmp_path, 0.01, 3e-6, final=0.005)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(str(tmp_path))
+
+
+def test_main_rejects_unknown_bench(capsys):
+    assert measure.main(["measure.py", "nokit"]) == 2
