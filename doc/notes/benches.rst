@@ -18,7 +18,8 @@ because the start-up and timing nodes float at DC, and a mismatch sample ran for
 minutes. The bench is now a transient: the macro wakes, and V(E) then ramps down to -150 mV, up
 to +150 mV and back at 0.1 mV/us. Each edge is taken on the way up and on the way down and the two
 are averaged, so the loop's lag cancels. At tt the result agrees with the DC sweep within 0.02 mV
-(47.69 and 42.91 mV against 47.67 and 42.90 mV), and a run takes about 7 s.
+(47.69 and 42.91 mV against 47.67 and 42.90 mV, `signoff sim` of both forms of the bench on
+the schematic), and a run takes about 7 s.
 
 Idle currents rang with trapezoidal integration
 -----------------------------------------------

@@ -1,6 +1,9 @@
 pb_ls design notes
 ==================
 
+The figures below come from block testbenches run on the schematic during design, outside CI.
+Those decks are not part of the repository, and the whole circuit is held by the sign-off benches.
+
 Latch held awake by EN without VDDL
 -----------------------------------
 

@@ -1,6 +1,9 @@
 pb_ota design notes
 ===================
 
+The figures below come from block testbenches run on the schematic during design, outside CI.
+Those decks are not part of the repository, and the whole circuit is held by the sign-off benches.
+
 These are the first sizings of the OTA that did not work, with the cause and the fix that is now in
 the cell.
 

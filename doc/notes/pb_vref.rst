@@ -1,6 +1,9 @@
 pb_vref design notes
 ====================
 
+The figures below come from block testbenches run on the schematic during design, outside CI.
+Those decks are not part of the repository, and the whole circuit is held by the sign-off benches.
+
 This is the first sizing of the reference that did not work, with the cause and the fix that is now
 in the cell.
 
