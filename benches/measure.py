@@ -11,6 +11,9 @@ import numpy as np
 EDGE_CURRENT = 1e-6
 WINDOW = 0.1
 WAKE_BAND = 0.010
+# Started, the beta multiplier's resistor carries about 90 nA across some 630 kOhm (55 mV).
+# A reference below this floor is the zero-current state.
+STARTUP_FLOOR_V = 2e-3
 
 
 class MeasureError(Exception):
@@ -258,9 +261,6 @@ def startup(folder):
     started = last_outside(t, table["vres"], reference, 0.1 * reference, t_on, t[-1])
     return {"t_start_us": (started - t_on) * 1e6}
 
-
-# the beta multiplier's resistor carries about 100 nA of branch current across some 100 kOhm
-STARTUP_FLOOR_V = 2e-3
 
 BENCHES = {
     "gap": gap,
