@@ -1,6 +1,5 @@
 * buf_stb: loop gain of the mid-rail reference buffer with its real load
 .include cells/pb_vref.spice
-.include cells/pb_amp.spice
 
 * padbalancer, with the buffer loop broken between its output and its sense input
 Vdd vdd 0 {vdd}
@@ -8,8 +7,8 @@ Vddl vddl 0 {vddl}
 XLS vddl vdd 0 en en5 en5b pb_ls
 XBIAS vdd 0 en5 en5b ibref ibamp ibdrv pb_bias
 XVREF vdd 0 en5 en5b ibref vref vrefs pb_vref
-XAMP vdd 0 e vref vo vo eng engb ibamp pb_amp
-XDRV vdd 0 e vo en5 en5b ibdrv eng engb pb_driver
+XREL vdd 0 en5 ibdrv eng engb pass passb park parkb pb_rel
+XCORE vdd 0 e vref vo vo ibamp eng engb pass passb park parkb pb_core
 CWVREF vref 0 30f
 CWE e 0 50f
 VPRB vref vrefs DC 0 AC 1
@@ -27,13 +26,13 @@ set wr_singlescale
 set wr_vecnames
 alter @VPRB[acmag] = 1
 alter @IPRB[acmag] = 0
-ac dec 20 10 100Meg
+ac dec 20 1m 100Meg
 let vx1 = v(vref)
 let vy1 = v(vrefs)
 set first = $curplot
 alter @VPRB[acmag] = 0
 alter @IPRB[acmag] = 1
-ac dec 20 10 100Meg
+ac dec 20 1m 100Meg
 let vxr = real({$first}.vx1)
 let vxi = imag({$first}.vx1)
 let vyr = real({$first}.vy1)

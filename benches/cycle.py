@@ -19,7 +19,7 @@ CORNERS = {
 }
 
 # leaf cells first, then the levels that instantiate them
-CELLS = ["pb_ls", "pb_bias", "pb_ota", "pb_driver", "pb_vref", "pb_amp", "pb_core", "padbalancer"]
+CELLS = ["pb_ls", "pb_bias", "pb_ota", "pb_rel", "pb_core", "pb_vref", "padbalancer"]
 
 
 def fail(message):

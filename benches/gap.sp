@@ -1,7 +1,5 @@
 * gap: residue removal after one balanced biphasic pulse
 .include cells/pb_vref.spice
-.include cells/pb_amp.spice
-.include cells/pb_core.spice
 .include cells/padbalancer.spice
 
 Vdd vdd 0 {vdd}

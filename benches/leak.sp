@@ -1,7 +1,5 @@
 * leak: electrode current at zero residue, double layer shorted
 .include cells/pb_vref.spice
-.include cells/pb_amp.spice
-.include cells/pb_core.spice
 .include cells/padbalancer.spice
 
 Vdd vdd 0 {vdd}

@@ -1,15 +1,14 @@
 * loop_stb: loop gain of the whole IPCC loop with a driver conducting
 .include cells/pb_vref.spice
-.include cells/pb_amp.spice
 
-* padbalancer and pb_core, with the loop broken between the OTA output and the feedback side
+* padbalancer, with the loop broken between the core's VO and VOF pins
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 XLS vddl vdd 0 en en5 en5b pb_ls
 XBIAS vdd 0 en5 en5b ibref ibamp ibdrv pb_bias
 XVREF vdd 0 en5 en5b ibref vref vref pb_vref
-XAMP vdd 0 e vref vo vof eng engb ibamp pb_amp
-XDRV vdd 0 e vof en5 en5b ibdrv eng engb pb_driver
+XREL vdd 0 en5 ibdrv eng engb pass passb park parkb pb_rel
+XCORE vdd 0 e vref vo vof ibamp eng engb pass passb park parkb pb_core
 CWVREF vref 0 30f
 CWE e 0 50f
 VPRB vo vof DC 0 AC 1
@@ -33,13 +32,13 @@ foreach current 10u 80u -10u -80u
   alter Idrv dc = $current
   alter @VPRB[acmag] = 1
   alter @IPRB[acmag] = 0
-  ac dec 20 10 100Meg
+  ac dec 20 1m 100Meg
   let vx1 = v(vo)
   let vy1 = v(vof)
   set first = $curplot
   alter @VPRB[acmag] = 0
   alter @IPRB[acmag] = 1
-  ac dec 20 10 100Meg
+  ac dec 20 1m 100Meg
   let vxr = real({$first}.vx1)
   let vxi = imag({$first}.vx1)
   let vyr = real({$first}.vy1)

@@ -11,6 +11,9 @@ import numpy as np
 EDGE_CURRENT = 1e-6
 WINDOW = 0.1
 WAKE_BAND = 0.010
+# An idle electrode carries a few hundred pA at most. More than this in a supply bench's
+# averaging window means the run did not start at zero residue and a driver is conducting.
+IDLE_E_CURRENT = 5e-9
 # Started, the beta multiplier's resistor carries about 90 nA across some 630 kOhm (55 mV).
 # A reference below this floor is the zero-current state.
 STARTUP_FLOOR_V = 2e-3
@@ -153,9 +156,15 @@ def leak(folder):
 
 
 def supply(folder, name, scale, unit):
-    table = read_table(os.path.join(folder, f"{name}.dat"), ["time", "idd"])
+    """Supply current averaged over the last 100 us, with the electrode idle in that window."""
+    table = read_table(os.path.join(folder, f"{name}.dat"), ["time", "idd", "ie"])
     t = table["time"]
-    return {f"idd_{unit}": mean_over(t, table["idd"], t[-1] - 100e-6, t[-1]) * scale}
+    start = t[-1] - 100e-6
+    electrode = mean_over(t, table["ie"], start, t[-1])
+    if abs(electrode) > IDLE_E_CURRENT:
+        raise MeasureError(f"the electrode carries {electrode * 1e9:.3g} nA in the averaging "
+                           "window, so the residue was not zero")
+    return {f"idd_{unit}": mean_over(t, table["idd"], start, t[-1]) * scale}
 
 
 def wake(folder):
@@ -165,7 +174,8 @@ def wake(folder):
     10 mV of its value just before EN falls, so a macro whose release never comes fails.
     Charge is the macro's current into E integrated across each edge, less the leakage that
     the settled macro shows over the same length of time. The pin current is used rather
-    than Cdl because the stimulator's last edge overlaps EN rising.
+    than Cdl because the stimulator's last edge overlaps EN rising. The peak of that current in
+    the 100 us after EN rises is printed too.
     """
     table = read_table(os.path.join(folder, "wake.dat"),
                        ["time", "v(en)", "eng", "vo", "imacro", "v(vddl)", "v(vdd)"])
@@ -189,8 +199,28 @@ def wake(folder):
     def charge(start):
         return integral(t, current, start - 1e-6, start + span) - leakage * (span + 1e-6)
 
+    awake = (t >= t_on) & (t <= t_on + span)
     return {"wake_us": wake_time * 1e6, "q_on_nc": charge(t_on) * 1e9,
-            "q_off_nc": charge(t_off) * 1e9}
+            "q_off_nc": charge(t_off) * 1e9,
+            "ipeak_on_ua": float(np.max(np.abs(current[awake]))) * 1e6}
+
+
+def vdd_on(folder):
+    """Charge into the electrode while VDD comes up with EN already high.
+
+    The macro's pin current is integrated from the start of the ramp to 100 us after ENG
+    rises, less the settled leakage over the same time. A macro whose ENG never rises fails.
+    """
+    table = read_table(os.path.join(folder, "vdd_on.dat"), ["time", "eng", "imacro", "v(vdd)"])
+    t = table["time"]
+    t_eng = crossing(t, table["eng"], 0.5 * table["v(vdd)"][-1], rising=True)
+    stop = t_eng + 100e-6
+    if t[-1] - stop < 50e-6:
+        raise MeasureError("the run ends too soon after ENG")
+    current = table["imacro"]
+    leakage = mean_over(t, current, t[-1] - 50e-6, t[-1])
+    charge = integral(t, current, t[0], stop) - leakage * (stop - t[0])
+    return {"q_nc": charge * 1e9, "t_eng_us": t_eng * 1e6}
 
 
 def integral(t, v, start, stop):
@@ -214,35 +244,72 @@ def loop_gain(vx, vy, iprobe):
 
 
 def phase_margin(freq, gain):
-    """Phase margin at the first unity crossing of |T|, phase unwrapped from DC."""
+    """Least phase margin over every unity crossing of |T|, and the gain margin.
+
+    The loop must be negative feedback at the lowest frequency (T real and positive there) and
+    stay so up to the crossover, otherwise the margin means nothing and the measurement fails. The gain margin is the least
+    of 1/|T| where the phase reaches -180 deg with |T| below one. Where the phase never gets
+    there inside the sweep, 1/|T| at the top of the sweep is returned instead, which is a
+    lower bound.
+    """
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * round(phase[0] / 360)
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain has phase {phase[0]:.0f} deg at the lowest frequency, "
+                           "which is positive feedback")
+
+    margins = []
+    last = 0
     for k in range(1, len(freq)):
-        if magnitude[k] < 1 <= magnitude[k - 1]:
-            a = math.log(magnitude[k - 1])
-            b = math.log(magnitude[k])
+        a, b = math.log(magnitude[k - 1]), math.log(magnitude[k])
+        if (a >= 0) != (b >= 0):
             share = a / (a - b)
-            return 180 + phase[k - 1] + (phase[k] - phase[k - 1]) * share
-    raise MeasureError("loop gain does not cross one")
+            margins.append(180 + phase[k - 1] + (phase[k] - phase[k - 1]) * share)
+            last = k
+    if not margins:
+        raise MeasureError("loop gain does not cross one")
+    # A phase that climbs past +90 deg below the crossover means a band of positive feedback
+    # (an open-loop pole in the right half plane), where a margin read at the crossing is
+    # meaningless, so the measurement refuses it.
+    lead = float(np.max(phase[:last + 1]))
+    if lead > 90:
+        raise MeasureError(f"loop gain reaches {lead:.0f} deg below the crossover, a band of "
+                           "positive feedback, so no phase margin can be read")
+
+    gains = []
+    for k in range(1, len(freq)):
+        a, b = phase[k - 1] + 180, phase[k] + 180
+        if (a > 0) != (b > 0):
+            share = a / (a - b)
+            level = math.exp(math.log(magnitude[k - 1])
+                             + (math.log(magnitude[k]) - math.log(magnitude[k - 1])) * share)
+            if level < 1:
+                gains.append(-20 * math.log10(level))
+    if not gains:
+        gains.append(-20 * math.log10(magnitude[-1]))
+    return min(margins), min(gains)
 
 
 def stb(folder, name):
     """Least phase margin over the operating points that the deck wrote (name_0.dat, ...)."""
     margins = []
+    gains = []
     index = 0
     while os.path.isfile(os.path.join(folder, f"{name}_{index}.dat")):
         table = read_table(os.path.join(folder, f"{name}_{index}.dat"),
                            ["frequency", "vxr", "vxi", "vyr", "vyi", "ir", "ii"])
         gain = loop_gain(table["vxr"] + 1j * table["vxi"], table["vyr"] + 1j * table["vyi"],
                          table["ir"] + 1j * table["ii"])
-        margins.append(phase_margin(table["frequency"], gain))
+        margin, gain_margin = phase_margin(table["frequency"], gain)
+        margins.append(margin)
+        gains.append(gain_margin)
         index += 1
     if not margins:
         raise MeasureError(f"no {name}_0.dat")
-    return {"pm_deg": min(margins)}
+    return {"pm_deg": min(margins), "gm_db": min(gains)}
 
 
 def startup(folder):
@@ -275,6 +342,8 @@ BENCHES = {
     "amp_stb": lambda folder: stb(folder, "amp_stb"),
     "loop_stb": lambda folder: stb(folder, "loop_stb"),
     "startup": startup,
+    "vdd_on": vdd_on,
+    "core_stb": lambda folder: stb(folder, "core_stb"),
 }
 
 

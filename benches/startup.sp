@@ -1,7 +1,5 @@
 * startup: beta multiplier from sleep, against an EN-high operating point solved apart
 .include cells/pb_vref.spice
-.include cells/pb_amp.spice
-.include cells/pb_core.spice
 .include cells/padbalancer.spice
 
 Vdd vdd 0 {vdd}

@@ -1,17 +1,19 @@
 * vdd_ramp: VDD comes up while the logic supply is missing; the macro must come up asleep
 .include cells/pb_vref.spice
-.include cells/pb_amp.spice
-.include cells/pb_core.spice
 .include cells/padbalancer.spice
 
 Vdd vdd 0 PWL(0 0 10u 0 20u {vdd})
 Vddl vddl 0 0
-Xdut vddl vdd 0 en e padbalancer
+Xdut vddl vdd 0 en epin padbalancer
+* the macro's own current into the electrode
+Vsense epin e 0
 Ren 0 en 1k
 
 Rs e el 2k
+* double layer preset to zero residue
 Cdl el ret 2.2u
 Vret ret 0 PWL(0 0 10u 0 20u {vdd/2})
+.ic v(el)=0
 
 .control
 set num_threads=1
@@ -19,6 +21,7 @@ set wr_singlescale
 set wr_vecnames
 tran 1u 500u 0 2u
 let idd = -i(Vdd) - i(Vddl)
-wrdata vdd_ramp.dat idd
+let ie = i(Vsense)
+wrdata vdd_ramp.dat idd ie
 .endc
 .end

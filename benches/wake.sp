@@ -1,7 +1,5 @@
 * wake: wake-up of the amplifier and charge per enable edge, zero residue
 .include cells/pb_vref.spice
-.include cells/pb_amp.spice
-.include cells/pb_core.spice
 .include cells/padbalancer.spice
 
 Vdd vdd 0 {vdd}
@@ -26,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.1u 870u 0 0.5u
-let eng = v(xdut.xcore.eng)
+let eng = v(xdut.eng)
 let vo = v(xdut.vo)
 let imacro = i(Vsense)
 wrdata wake.dat v(en) eng vo imacro v(vddl) v(vdd)

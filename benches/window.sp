@@ -1,7 +1,5 @@
 * window: electrode current against V(E), awake, slow triangular sweep
 .include cells/pb_vref.spice
-.include cells/pb_amp.spice
-.include cells/pb_core.spice
 .include cells/padbalancer.spice
 
 Vdd vdd 0 {vdd}

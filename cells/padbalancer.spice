@@ -3,7 +3,8 @@
 XLS VDDL VDD VSS EN en5 en5b pb_ls
 XBIAS VDD VSS en5 en5b ibref ibamp ibdrv pb_bias
 XVREF VDD VSS en5 en5b ibref vref vref pb_vref
-XCORE VDD VSS E vref vo en5 en5b ibamp ibdrv pb_core
+XREL VDD VSS en5 ibdrv eng engb pass passb park parkb pb_rel
+XCORE VDD VSS E vref vo vo ibamp eng engb pass passb park parkb pb_core
 
 * wire estimate
 CWVREF vref VSS 30f

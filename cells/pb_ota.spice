@@ -45,7 +45,7 @@ XCD D VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * pull X down and turn XM6 fully on. XMPX therefore clamps X to VDD whenever G
 * is low. G is held up by a mirror of IB and falls through the leaker XMLK once
 * IB stops, so the clamp needs no enable and draws no current while biased.
-* 30 nA is enough to hold G at VDD
+* 30 nA, enough to hold G at VDD
 XMPN PB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L=4, holds VDD gate to drain when off
@@ -59,7 +59,31 @@ XMPX X G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps
 * weak inversion for gm, L=1 against GIDL
 XM6 OUT X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 1.3 uA, sinks 1 uA at 0.6 V
-XM7 OUT IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM7 OUT SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* slow sink start
+* The bias start-up sends about 25 uA down IB for 0.4 us at every wake. A sink mirrored
+* straight from IB then pulled OUT to VSS within 40 ns, long before the first stage could bring
+* X down from its clamp. XM7 now mirrors a 30 nA copy from PB through a 1 MOhm and 1.2 pF
+* filter (about 1 us), so the surge is lost in the filter and the sink comes up after the
+* first stage.
+XMSP SN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1:40 into XM7
+XMSN SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* filter, 10 units of 100 kOhm
+XRS1 SN S1 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS2 S1 S2 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS3 S2 S3 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS4 S3 S4 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS5 S4 S5 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS6 S5 S6 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS7 S6 S7 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS8 S7 S8 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS9 S8 S9 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS10 S9 SG VSS sky130_fd_pr__res_high_po_0p35 L=100
+* 2 x 0.6 pF of pfet gate, inverted for any SG below VDD - 1 V
+XCS1 VDD SG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCS2 VDD SG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * compensation
 * 5 x 51 kOhm puts the zero near p2

@@ -132,8 +132,26 @@ def test_window_one_way_sweep_fails(tmp_path):
 def test_supply_average_known(tmp_path):
     t = np.linspace(0, 500e-6, 1001)
     idd = np.where(t < 390e-6, 10e-6, 5e-6)
-    write_table(tmp_path / "active.dat", {"time": t, "idd": idd})
+    write_table(tmp_path / "active.dat", {"time": t, "idd": idd, "ie": np.full_like(t, 0.3e-9)})
     assert measure.supply(str(tmp_path), "active", 1e6, "ua")["idd_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("current", [133e-6, -150e-6, 8e-9, -8e-9])
+def test_supply_with_conducting_driver_fails(tmp_path, current):
+    # a run that did not start at zero residue: a driver works on the electrode throughout
+    t = np.linspace(0, 500e-6, 1001)
+    write_table(tmp_path / "active.dat", {"time": t, "idd": np.full_like(t, 5e-6),
+                                          "ie": np.full_like(t, current)})
+    with pytest.raises(measure.MeasureError):
+        measure.supply(str(tmp_path), "active", 1e6, "ua")
+
+
+def test_supply_idle_before_window_passes(tmp_path):
+    # a wake-up transient before the window does not count
+    t = np.linspace(0, 500e-6, 1001)
+    ie = np.where(t < 300e-6, 50e-6, 0.5e-9)
+    write_table(tmp_path / "sleep.dat", {"time": t, "idd": np.full_like(t, 2e-9), "ie": ie})
+    assert measure.supply(str(tmp_path), "sleep", 1e9, "na")["idd_na"] == pytest.approx(2.0, rel=1e-6)
 
 
 def test_leak_sign_kept(tmp_path):
@@ -181,6 +199,38 @@ def test_wake_charge_known(tmp_path):
     figures = measure.wake(str(tmp_path))
     assert figures["q_on_nc"] == pytest.approx(0.3, abs=1e-3)
     assert figures["q_off_nc"] == pytest.approx(-0.6, abs=1e-3)
+    # 0.3 nC in 2 us on 2 nA of leakage
+    assert figures["ipeak_on_ua"] == pytest.approx(150.002, abs=1e-3)
+
+
+def test_wake_peak_current_sign_free(tmp_path):
+    wake_table(tmp_path / "wake.dat", 225e-6, 1e-6, q_on=-0.1e-9, q_off=0.8e-9)
+    assert measure.wake(str(tmp_path))["ipeak_on_ua"] == pytest.approx(50.0, abs=1e-3)
+
+
+# power-up with EN high
+
+def vdd_on_table(path, t_eng, charge, leakage=1e-9):
+    t = np.linspace(0, 250e-6, 25001)
+    vdd = np.interp(t, [0, 10e-6, 20e-6, 250e-6], [0, 0, 5.0, 5.0])
+    eng = np.where(t >= t_eng, vdd, 0.0)
+    imacro = np.full_like(t, leakage)
+    imacro += np.where((t >= 15e-6) & (t < 17e-6), charge / 2e-6, 0.0)
+    write_table(path, {"time": t, "eng": eng, "imacro": imacro, "v(vdd)": vdd})
+
+
+@pytest.mark.parametrize("charge", [2.67e-9, -0.4e-9])
+def test_vdd_on_charge_known(tmp_path, charge):
+    vdd_on_table(tmp_path / "vdd_on.dat", 40e-6, charge)
+    figures = measure.vdd_on(str(tmp_path))
+    assert figures["q_nc"] == pytest.approx(charge * 1e9, abs=1e-3)
+    assert figures["t_eng_us"] == pytest.approx(40.0, abs=0.02)
+
+
+def test_vdd_on_without_release_fails(tmp_path):
+    vdd_on_table(tmp_path / "vdd_on.dat", 1.0, 0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.vdd_on(str(tmp_path))
 
 
 # loop gain
@@ -226,8 +276,61 @@ def test_phase_margin_known():
     freq = np.logspace(1, 8, 1401)
     gain = two_pole(freq, 1e4, 1e2, 1e6)
     # crossover near 1 MHz, where the second pole adds about 45 degrees
-    assert measure.phase_margin(freq, gain) == pytest.approx(expected_margin(freq, gain), abs=0.1)
-    assert 40 < measure.phase_margin(freq, gain) < 60
+    margin, _ = measure.phase_margin(freq, gain)
+    assert margin == pytest.approx(expected_margin(freq, gain), abs=0.1)
+    assert 40 < margin < 60
+
+
+def test_phase_margin_one_pole_exact():
+    # T = 100/(1 + jf/1 kHz) crosses one at sqrt(9999) kHz with 90.573 deg of margin
+    freq = np.logspace(1, 7, 6001)
+    gain = 100 / (1 + 1j * freq / 1e3)
+    margin, gain_margin = measure.phase_margin(freq, gain)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(9999))), abs=0.01)
+    # the phase never reaches -180 deg, so the gain margin is the bound at the top of the sweep
+    assert gain_margin == pytest.approx(-20 * math.log10(abs(gain[-1])), abs=1e-9)
+
+
+def test_gain_margin_three_poles_known():
+    # T = 4/(1 + jf/p)^3 reaches -180 deg at p*sqrt(3), where |T| = 1/2
+    freq = np.logspace(1, 7, 6001)
+    gain = 4 / (1 + 1j * freq / 1e4) ** 3
+    _, gain_margin = measure.phase_margin(freq, gain)
+    assert gain_margin == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_phase_margin_inverted_loop_fails():
+    freq = np.logspace(1, 8, 1401)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, -two_pole(freq, 1e4, 1e2, 1e6))
+
+
+def test_phase_margin_positive_feedback_band_fails():
+    # negative feedback at DC, but a right-half-plane pole at 10 mHz turns T to -1e4 in band,
+    # as a positive-feedback load does, before two poles bring it through one
+    freq = np.logspace(-4, 8, 2401)
+    s = 1j * freq
+    gain = 1e4 * (1 + s / 1e-2) / ((1 - s / 1e-2) * (1 + s / 1e3) * (1 + s / 1e6))
+    assert abs(np.degrees(np.angle(gain[0]))) < 5
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, gain)
+
+
+def test_phase_margin_takes_least_of_two_crossings():
+    # a resonance at 4 MHz lifts |T| above one again after the first crossing, so it crosses
+    # three times and the last crossing has the least margin
+    freq = np.logspace(1, 8, 7001)
+    w = 1j * freq / 4e6
+    resonance = 1 + 12 * (w / 5) / (1 + w / 5 + w ** 2)
+    gain = two_pole(freq, 1e4, 1e2, 3e6) * resonance
+    magnitude = np.abs(gain)
+    crossings = np.nonzero(np.diff(np.sign(np.log(magnitude))))[0]
+    assert len(crossings) >= 3
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    each = [180 + phase[k] for k in crossings]
+    margin, _ = measure.phase_margin(freq, gain)
+    assert margin == pytest.approx(min(each), abs=1.0)
+    assert margin < each[0] - 5
 
 
 def test_stb_takes_least_margin_both_orders(tmp_path):
