@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cycle test unit signoff tables clean
+.PHONY: all deps cycle test unit signoff tables crossings layout clean
 
 all: cycle
 
@@ -28,6 +28,10 @@ signoff:
 	done
 
 test: unit signoff
+
+# shortest bench of each block at the range crossings, outside CI
+crossings: deps layout
+	$(PYTHON) benches/crossings.py
 
 tables: deps
 	$(MAKE) -C sizing tables

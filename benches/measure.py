@@ -243,14 +243,18 @@ def loop_gain(vx, vy, iprobe):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-def phase_margin(freq, gain):
+def phase_margin(freq, gain, unstable_poles=0):
     """Least phase margin over every unity crossing of |T|, and the gain margin.
 
-    The loop must be negative feedback at the lowest frequency (T real and positive there) and
-    stay so up to the crossover, otherwise the margin means nothing and the measurement fails. The gain margin is the least
-    of 1/|T| where the phase reaches -180 deg with |T| below one. Where the phase never gets
-    there inside the sweep, 1/|T| at the top of the sweep is returned instead, which is a
-    lower bound.
+    T must be real and positive at the lowest frequency (negative feedback at DC). Nyquist's
+    criterion is then checked from the Bode data: every crossing of an odd multiple of 180 deg
+    with |T| above one is one encirclement of -1, counter-clockwise when the phase rises. A
+    stable closed loop needs as many counter-clockwise encirclements as the broken loop has
+    poles in the right half plane (`unstable_poles`, which the bench states), otherwise the
+    measurement fails. The phase margin at a crossing is the phase distance to the nearest odd
+    multiple of 180 deg. The gain margin is the least 1/|T| where the phase crosses an odd
+    multiple of 180 deg with |T| below one, or 1/|T| at the top of the sweep (a lower bound)
+    where it never does.
     """
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
@@ -262,38 +266,46 @@ def phase_margin(freq, gain):
                            "which is positive feedback")
 
     margins = []
-    last = 0
     for k in range(1, len(freq)):
         a, b = math.log(magnitude[k - 1]), math.log(magnitude[k])
         if (a >= 0) != (b >= 0):
-            share = a / (a - b)
-            margins.append(180 + phase[k - 1] + (phase[k] - phase[k - 1]) * share)
-            last = k
+            crossing = phase[k - 1] + (phase[k] - phase[k - 1]) * a / (a - b)
+            margins.append(180 - abs((crossing + 180) % 360 - 180))
     if not margins:
         raise MeasureError("loop gain does not cross one")
-    # A phase that climbs past +90 deg below the crossover means a band of positive feedback
-    # (an open-loop pole in the right half plane), where a margin read at the crossing is
-    # meaningless, so the measurement refuses it.
-    lead = float(np.max(phase[:last + 1]))
-    if lead > 90:
-        raise MeasureError(f"loop gain reaches {lead:.0f} deg below the crossover, a band of "
-                           "positive feedback, so no phase margin can be read")
+    # A loop stated to have no unstable pole whose phase climbs past +90 deg before it crosses
+    # one has an unstated pole in the right half plane, or a band of positive feedback, which
+    # the encirclement count alone can miss.
+    last = int(np.nonzero(np.diff(np.sign(np.log(magnitude))))[0][-1]) + 1
+    if unstable_poles == 0 and np.max(phase[:last + 1]) > 90:
+        raise MeasureError(f"loop gain reaches {np.max(phase[:last + 1]):.0f} deg below the "
+                           "crossover, a band of positive feedback, so no phase margin can be read")
 
+    encirclements = 0
     gains = []
     for k in range(1, len(freq)):
-        a, b = phase[k - 1] + 180, phase[k] + 180
-        if (a > 0) != (b > 0):
-            share = a / (a - b)
-            level = math.exp(math.log(magnitude[k - 1])
-                             + (math.log(magnitude[k]) - math.log(magnitude[k - 1])) * share)
-            if level < 1:
-                gains.append(-20 * math.log10(level))
+        turn_a = math.floor((phase[k - 1] - 180) / 360)
+        turn_b = math.floor((phase[k] - 180) / 360)
+        if turn_a == turn_b:
+            continue
+        odd = 180 + 360 * max(turn_a, turn_b)
+        share = (odd - phase[k - 1]) / (phase[k] - phase[k - 1])
+        level = math.exp(math.log(magnitude[k - 1])
+                         + (math.log(magnitude[k]) - math.log(magnitude[k - 1])) * share)
+        if level > 1:
+            encirclements += 1 if phase[k] > phase[k - 1] else -1
+        else:
+            gains.append(-20 * math.log10(level))
+    if encirclements != unstable_poles:
+        raise MeasureError(f"T encircles -1 {encirclements} times counter-clockwise against "
+                           f"{unstable_poles} open-loop poles in the right half plane, so the "
+                           "closed loop is unstable or the loop is not the one stated")
     if not gains:
         gains.append(-20 * math.log10(magnitude[-1]))
     return min(margins), min(gains)
 
 
-def stb(folder, name):
+def stb(folder, name, unstable_poles=0):
     """Least phase margin over the operating points that the deck wrote (name_0.dat, ...)."""
     margins = []
     gains = []
@@ -303,7 +315,7 @@ def stb(folder, name):
                            ["frequency", "vxr", "vxi", "vyr", "vyi", "ir", "ii"])
         gain = loop_gain(table["vxr"] + 1j * table["vxi"], table["vyr"] + 1j * table["vyi"],
                          table["ir"] + 1j * table["ii"])
-        margin, gain_margin = phase_margin(table["frequency"], gain)
+        margin, gain_margin = phase_margin(table["frequency"], gain, unstable_poles)
         margins.append(margin)
         gains.append(gain_margin)
         index += 1
@@ -338,7 +350,10 @@ BENCHES = {
     "vddl_loss": lambda folder: supply(folder, "vddl_loss", 1e9, "na"),
     "vdd_ramp": lambda folder: supply(folder, "vdd_ramp", 1e9, "na"),
     "wake": wake,
-    "buf_stb": lambda folder: stb(folder, "buf_stb"),
+    # The amplifier's shunt arm returns to VREF, and with the amplifier's gain behind it that is
+    # a negative conductance on the buffer's output. The buffer's broken loop therefore has one
+    # pole in the right half plane, which its closed loop must encircle once.
+    "buf_stb": lambda folder: stb(folder, "buf_stb", unstable_poles=1),
     "amp_stb": lambda folder: stb(folder, "amp_stb"),
     "loop_stb": lambda folder: stb(folder, "loop_stb"),
     "startup": startup,

@@ -316,13 +316,26 @@ def test_phase_margin_positive_feedback_band_fails():
         measure.phase_margin(freq, gain)
 
 
+def test_buffer_loop_with_stated_unstable_pole():
+    table = measure.read_table(os.path.join(CASES, "buf_stb_tt.dat"),
+                               ["frequency", "vxr", "vxi", "vyr", "vyi", "ir", "ii"])
+    gain = measure.loop_gain(table["vxr"] + 1j * table["vxi"], table["vyr"] + 1j * table["vyi"],
+                             table["ir"] + 1j * table["ii"])
+    margin, _ = measure.phase_margin(table["frequency"], gain, unstable_poles=1)
+    assert margin == pytest.approx(63.9, abs=0.3)
+    # the same loop read as an ordinary one, or with two unstable poles, must fail
+    for poles in (0, 2):
+        with pytest.raises(measure.MeasureError):
+            measure.phase_margin(table["frequency"], gain, unstable_poles=poles)
+
+
 def test_phase_margin_takes_least_of_two_crossings():
     # a resonance at 4 MHz lifts |T| above one again after the first crossing, so it crosses
-    # three times and the last crossing has the least margin
+    # three times and the last crossing has the least margin (about 19 deg)
     freq = np.logspace(1, 8, 7001)
     w = 1j * freq / 4e6
     resonance = 1 + 12 * (w / 5) / (1 + w / 5 + w ** 2)
-    gain = two_pole(freq, 1e4, 1e2, 3e6) * resonance
+    gain = two_pole(freq, 1e4, 1e2, 2e7) * resonance
     magnitude = np.abs(gain)
     crossings = np.nonzero(np.diff(np.sign(np.log(magnitude))))[0]
     assert len(crossings) >= 3
