@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cycle test unit signoff tables crossings layout clean
+.PHONY: all deps cycle test unit signoff tables crossings layout layout-plot clean
 
 all: cycle
 
@@ -19,7 +19,15 @@ cycle: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core, read by both sign-off configurations
+layout: deps
+	$(PYTHON) layout/pb_core.py build/gds/pb_core.gds
+
+# the layout picture in the docs
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/pb_core.gds doc/pb_core_layout.png
+
+signoff: layout
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
@@ -27,7 +35,7 @@ signoff:
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
-test: unit signoff
+test: layout unit signoff
 
 # shortest bench of each block at the range crossings, outside CI
 crossings: deps layout

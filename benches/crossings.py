@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -47,7 +48,7 @@ def configuration(folder):
 
 
 def run_corner(config, folder, corner):
-    out = os.path.join(folder, corner)
+    out = os.path.relpath(os.path.join(folder, corner), ROOT)
     command = ["signoff", "sim", config, *[bench for bench, _ in BENCHES], "--corner", corner,
                "--samples", "0", "-j", "1", "--out", out]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -67,6 +68,22 @@ def run_corner(config, folder, corner):
         raise RuntimeError(f"{corner}: signoff sim printed no rows (exit {result.returncode}); "
                            f"see {folder}/{corner}.log")
     return corner, " ".join(command), rows, source
+
+
+def sources(line):
+    """Which blocks ran from their layout and which from their schematic, from signoff's summary."""
+    with open(os.path.join(ROOT, "signoff", "padbalancer.toml"), "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    listed = line.replace("Not a sign-off. Schematic of ", "").split(";")[0]
+    schematic = [name.strip() for name in listed.split(",")]
+    unknown = [name for name in schematic if name not in cells]
+    if unknown:
+        raise RuntimeError(f"unknown blocks in signoff's summary: {unknown}")
+    drawn = [name for name in cells if name not in schematic]
+    text = f"Schematic of {', '.join(schematic)}"
+    if drawn:
+        text = f"Extracted layout of {', '.join(drawn)}; " + text[0].lower() + text[1:]
+    return text + "."
 
 
 def report(results, path):
@@ -98,11 +115,12 @@ def report(results, path):
     lines += [f"- ``{bench}``: {about}" for bench, about in BENCHES]
     for corner, command, rows, source in results:
         lines += ["", corner, "-" * len(corner), "", f"Command: ``{command}``", "",
-                  source.replace("Not a sign-off. ", "").split("; runs in")[0] + ".", "",
+                  sources(source), "",
                   ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Verdict",
                   "     - Figure and limit"]
         for name, verdict, rest in rows:
-            lines += [f"   * - {name}", f"     - {verdict}", f"     - {rest}"]
+            lines += [f"   * - {name}", f"     - {verdict.split(' on the ')[0]}",
+                      f"     - {rest}"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

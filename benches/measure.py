@@ -135,9 +135,10 @@ def window(folder):
     """Window edges from a slow triangular sweep: down to the low end, up to the high end, back.
 
     Each edge is taken on the way up and on the way down and the two are averaged, so the
-    loop's lag behind the ramp cancels to first order.
+    loop's lag behind the ramp cancels to first order. The reference's own offset from VDD/2
+    (the median of VREF - VDD/2 over the sweep) is printed too.
     """
-    table = read_table(os.path.join(folder, "window.dat"), ["time", "x", "isink"])
+    table = read_table(os.path.join(folder, "window.dat"), ["time", "x", "isink", "delta"])
     x, current = table["x"], table["isink"]
     low, high = int(np.argmin(x)), int(np.argmax(x))
     if not 0 < low < high < len(x) - 1:
@@ -146,7 +147,8 @@ def window(folder):
     falling = window_edges(np.concatenate((x[:low + 1], x[high:])),
                            np.concatenate((current[:low + 1], current[high:])))
     return {"edge_hi_mv": 0.5 * (rising[0] + falling[0]) * 1e3,
-            "edge_lo_mv": 0.5 * (rising[1] + falling[1]) * 1e3}
+            "edge_lo_mv": 0.5 * (rising[1] + falling[1]) * 1e3,
+            "vref_offset_mv": float(np.median(table["delta"])) * 1e3}
 
 
 def leak(folder):

@@ -11,8 +11,10 @@ Ven ensrc 0 DC {vddl} PWL(0 0 20u 0 20.005u {vddl})
 Ren ensrc en 1k
 
 Rs e el 2k
+* double layer preset to zero residue
 Cdl el ret 2.2u
 Vret ret 0 {vdd/2}
+.ic v(el)={vdd/2}
 
 .control
 set num_threads=1

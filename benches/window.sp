@@ -19,6 +19,7 @@ set wr_vecnames
 tran 1u 6.2m 0.2m 2u
 let x = v(e) - v(mid)
 let isink = -i(Ve)
-wrdata window.dat x isink
+let delta = v(xdut.vref) - v(mid)
+wrdata window.dat x isink delta
 .endc
 .end

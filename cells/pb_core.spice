@@ -63,7 +63,7 @@ XMPX X G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps
 * second stage
 * weak inversion for gm, L=1 against GIDL
 XM6 VO X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 1.3 uA, sinks 1 uA at 0.6 V
+* 1.4 uA at tt, sinks 1 uA at 0.6 V
 XM7 VO SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * slow sink start
@@ -73,7 +73,7 @@ XM7 VO SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 p
 * filter (about 1 us), so the surge is lost in the filter and the sink comes up after the
 * first stage.
 XMSP SN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1:40 into XM7
+* 1:40 into XM7 by W/L, 1:45 as the lengths differ
 XMSN SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * filter, 10 units of 100 kOhm
 XRS1 SN S1 VSS sky130_fd_pr__res_high_po_0p35 L=100
@@ -322,8 +322,9 @@ XRC_4 rc_3 VREF VSS sky130_fd_pr__res_high_po_0p35 L=100
 * compensated network
 * R1*C1 = (Ra + Rb + Ra*Rb/Rc)*CF, so the feedback ratio holds up to the loop crossover once a
 * driver conducts. C1 and CF are units of one MIM square for their ratio, top plates on the
-* summing node.
-XC1 inn E sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 m=31
+* summing node. C1 has 32 units, not 31, because the drawn core adds 64 fF of wiring beside C1
+* and 3.3 fF beside CF, which brings C1/CF to 31.0 against a gain of 31.1.
+XC1 inn E sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 m=32
 XCF inn VOF sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 m=1
 
 * class-B pair, sources on E

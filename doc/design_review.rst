@@ -3,9 +3,10 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the requirements and the plan in
 hand. They worked concrete cases through it and reported the faults below, each with a failing
-case. The first nine came from the review of the plan before any circuit existed; the last three
-came from a second reading of the plan. Severity A breaks a binding row, B is likely to break one at
-a corner, C costs margin or breaks a CI check.
+case. Findings 1 to 9 came from the review of the plan before any circuit existed, S1 to S3 from a
+second reading of the plan, and 10 to 15 from the review of the first cut on the schematic.
+Severity A breaks a binding row, B is likely to break one at a corner, C costs margin or breaks a
+CI check.
 
 Every entry names the run or test that now covers it. A bench named here runs in ``signoff run
 signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwise.
@@ -36,8 +37,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - Unit segments in the schematic as in the layout. The OTA bandwidth is set by the drivers-off
        loop, and the network is compensated (C1 across R1, CF across the feedback) so that the
        loop through a conducting driver keeps its margin.
-     - ``amp_stb`` and ``loop_stb`` (10 uA and 80 uA, sourcing and sinking) on the segmented
-       schematic. The extracted core is not built yet.
+     - ``amp_stb`` and ``loop_stb`` (10 uA and 80 uA, sourcing and sinking) on the extracted
+       core, and ``core_stb`` on the core alone in ``signoff/pb_core.toml``.
    * - 3
      - MP parked with VDD across gate and drain draws about 3.4 uA of GIDL at ff_hot in the
        L 0.8-1.0 um bins, 34 times the sleep limit.
@@ -87,25 +88,25 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - C
      - The planted fault draws R1 with three times its segments (gain about 11, edges near
        130 mV).
-     - Not built yet; on the pending list.
+     - Not built yet; on the pending list with the model it must move.
    * - 9
      - A 10 s model run with 1 us print steps makes ngspice cap its step at the print step.
      - C
      - The long-run deck sets its own maximum step.
      - Not built yet (the model); on the pending list.
-   * - 10
+   * - S1
      - With R1 of 1 MOhm, ordinary mismatch of the two OTAs and the divider puts about 40 % of
        parts over the 2 nA zero-residue current at ff_hot, while the nominal sample passes.
      - A
      - R1 raised to 5 MOhm (50 unit segments) with the T-network rescaled for the same gain.
      - Project row ``leak_mc``, 40 fixed-seed mismatch samples at ff_hot.
-   * - 11
+   * - S2
      - The leak bench measured through Cdl, which takes up the offset, so it read near zero for
        almost any offset or leakage.
      - A
      - Cdl is replaced by a short in the leak bench and the return source's current is printed.
      - ``leak`` and ``leak_mc``.
-   * - 12
+   * - S3
      - A bias that starts a millisecond late passes both the startup and the wake rows, because the
        start-up current is compared with its own final value and VO rests at E with the amplifier
        off.
@@ -115,3 +116,69 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        before ENG.
      - ``startup`` and ``wake``, and the tests of their measurements in
        ``tests/test_measure.py``.
+   * - 10
+     - VDD ramps with EN already high. The release timer's capacitor was returned to VSS and
+       charged only while EN5 was low, so it started empty, ENG followed VDD and the gates were
+       released to an unbiased OTA. MN pushed 2.67 nC into E at tt (the ``vdd_on`` bench on the
+       first cut reads 2.67 nC with ENG at 15 us).
+     - B
+     - The release timer is now its own block, ``pb_rel``, outside the core, and its capacitor
+       is returned to VDD, so ct rises with the supply and a power-up waits for the bias like a
+       wake.
+     - Project row ``vdd_on`` (VDD from 0 to the corner's supply in 10 us with EN high, charge
+       into E within 1 nC) at every corner, and the tests of its measurement.
+   * - 11
+     - ``active`` did not preset the double layer, so it started at +356 mV residue and MP sank
+       current through the averaging window. The row read 5.63 uA against 4.47 uA at zero
+       residue.
+     - B
+     - Every bench with an electrode presets its double layer (``active``, ``sleep``,
+       ``startup``, ``vddl_loss``, ``vdd_ramp`` and ``vdd_on`` to zero; ``wake`` and ``gap``
+       already did).
+       The supply measurement fails when the mean E-pin current in its averaging window exceeds
+       5 nA.
+     - ``active``, ``sleep``, ``vddl_loss`` and ``vdd_ramp`` at every corner, and
+       ``test_supply_with_conducting_driver_fails``.
+   * - 12
+     - The loop benches broke the loop between VO and VOF inside a hand-built copy of the core,
+       so once the core was drawn the phase-margin rows would have gone on judging the
+       schematic. ``wake`` probed the core's inner net eng. C1/CF was 26 against a gain of 31.1.
+     - B
+     - VOF is a pin of ``pb_core`` that carries everything the OTA drives, and the top level
+       joins it to VO. ``amp_stb`` and ``loop_stb`` instantiate the drawn core and break the loop
+       between those two pins. ENG is a net of the top level, between ``pb_rel`` and the core.
+       C1 is 32 MIM units against one for CF, because the extraction adds 64 fF beside C1 and
+       3.3 fF beside CF, which gives C1/CF = 31.0.
+     - ``amp_stb``, ``loop_stb`` and ``wake`` on the extracted core at every corner, and
+       ``core_stb`` in ``signoff/pb_core.toml``.
+   * - 13
+     - ``phase_margin`` read a loop of the wrong sign as 252 deg, looked only at the first unity
+       crossing and printed no gain margin.
+     - C
+     - The loop must have the sign of negative feedback at the lowest frequency (the sweeps now
+       start at 1 mHz), the margin is the least over every unity crossing, and the gain margin
+       is printed. Nyquist's criterion is checked from the Bode data against the number of
+       unstable open-loop poles that the bench states. This showed that the reference buffer's
+       broken loop has one: the amplifier's shunt arm is a negative conductance on VREF (see the
+       testbench notes).
+     - ``test_phase_margin_inverted_loop_fails``, ``test_phase_margin_takes_least_of_two_crossings``,
+       ``test_phase_margin_one_pole_exact``, ``test_gain_margin_three_poles_known``,
+       ``test_phase_margin_positive_feedback_band_fails`` and
+       ``test_buffer_loop_with_stated_unstable_pole``.
+   * - 14
+     - With Rc returned to VREF each window edge carries 1.58 times the amplifier's offset, not
+       1.06, so the 4 sigma budget of the plan is spent.
+     - C
+     - Re-budgeted from the crossings and 40 mismatch samples on the extracted core at each
+       corner (pb_core design notes). No edge came within 10 mV of a limit, so neither the input
+       pair nor Ra/Rc was changed.
+     - ``window_hi_mc`` and ``window_lo_mc`` on the extracted core, and ``doc/crossings.rst``.
+   * - 15
+     - At every wake both OTA outputs fell to VSS for several us, and C1 coupled the step into
+       E.
+     - C
+     - The bias start-up surge reached the output sink straight through its mirror. The sink
+       now mirrors a 30 nA copy through a 1 MOhm and 1.2 pF filter, so it comes up after the
+       first stage (pb_ota design notes).
+     - ``wake`` at every corner, which now also prints the peak E-pin current at wake
+       (``ipeak_on_ua``).

@@ -113,8 +113,10 @@ def test_window_reads_triangle(tmp_path):
     seen = x - slope * lag
     current = np.where(seen > 0.045, 2e-3 * (seen - 0.045) ** 2, 0.0)
     current = np.where(seen < -0.040, -2e-3 * (seen + 0.040) ** 2, current)
-    write_table(tmp_path / "window.dat", {"time": t, "x": x, "isink": current})
+    write_table(tmp_path / "window.dat", {"time": t, "x": x, "isink": current,
+                                          "delta": np.full_like(t, -1.2e-3)})
     figures = measure.window(str(tmp_path))
+    assert figures["vref_offset_mv"] == pytest.approx(-1.2, abs=1e-9)
     assert figures["edge_hi_mv"] == pytest.approx((0.045 + overdrive) * 1e3, abs=0.05)
     assert figures["edge_lo_mv"] == pytest.approx((0.040 + overdrive) * 1e3, abs=0.05)
 
@@ -122,7 +124,7 @@ def test_window_reads_triangle(tmp_path):
 def test_window_one_way_sweep_fails(tmp_path):
     x, current, _ = sweep(0.045, 0.040)
     write_table(tmp_path / "window.dat", {"time": np.arange(len(x)) * 1e-6, "x": x,
-                                          "isink": current})
+                                          "isink": current, "delta": np.zeros_like(x)})
     with pytest.raises(measure.MeasureError):
         measure.window(str(tmp_path))
 

@@ -26,3 +26,31 @@ Idle currents rang with trapezoidal integration
 
 With ngspice's default trapezoidal integration the bias currents rang from step to step (52 to
 409 nA around 226 nA in one bias run). The configuration sets ``method=gear`` for every bench.
+
+Active current read with a driver on
+------------------------------------
+
+The ``active`` deck had no preset on the double layer. The sleep operating point leaves E, the
+summing node, VO and VREF floating, and the run started at +356 mV of residue, so MP sank current
+all through the averaging window and the row read 5.63 uA against 4.47 uA at zero residue. Every
+deck with an electrode now presets the double layer, and the supply measurement fails when the
+mean E-pin current over its window exceeds 5 nA, which no idle electrode comes near.
+
+Reference buffer loop with a band of positive feedback
+------------------------------------------------------
+
+Once ``phase_margin`` refused loops of the wrong sign, ``buf_stb`` failed at every corner: at
+10 Hz, the bottom of the old sweep, its loop gain was -1.7e4. The amplifier's shunt arm Rc
+returns to VREF, and behind it the amplifier raises the tee node by about 2.4 times any move of
+VREF, so the arm is a negative conductance of about 6 uS on the buffer's output. The buffer's
+open-loop output resistance is far higher, so with the loop broken the VREF node has a pole in
+the right half plane, and between about 0.1 Hz and 1 kHz the broken loop is positive feedback.
+The old measurement read 62 deg only because it happened not to unwrap the phase.
+
+The closed loop is stable (VREF settles in every transient bench), as Nyquist's criterion
+allows: with one unstable open-loop pole, T must encircle -1 once counter-clockwise, which it
+does when its phase passes +180 deg with |T| near 1.7e4. The loop sweeps now start at 1 mHz,
+below every pole, and the measurement counts the encirclements against the number of unstable
+open-loop poles that the bench states (one for ``buf_stb``, none for the others) and fails when
+they differ. The margin is then the phase distance to the -1 point at each unity crossing,
+63.9 deg for the buffer at tt on the extracted core (``tests/cases/buf_stb_tt.dat``).

@@ -40,3 +40,28 @@ at VSS and INP 0.3 V above INN, the pair passed the tail's leakage from X, X fel
 sourced 1.4 mA into OUT. Leakage against leakage decides nothing here. XMPX now clamps X to VDD
 whenever G is low, and G is held up only by a mirror of IB. X stays at VDD for any input and OUT
 voltage with IB at VSS.
+
+Output at VSS after every wake
+------------------------------
+
+At every wake both OTA outputs fell to VSS within 40 ns and stayed there for several
+microseconds. In the wake deck at ss_cold (one balanced pulse before EN, schematic, run outside
+CI) VREF sat at 0 V from 220.3 to 225 us and VO until 228 us, and the pin current into E peaked
+at 78 uA. Two things combine. The bias start-up pulls vbp and vcp to ground for about 0.4 us, so
+every bias output carries some 25 uA, and a sink mirrored straight from IB passes that on five
+times over while X still sits at VDD from its sleep clamp. The buffer's input MID also starts at
+VSS, so the buffer has nowhere better to go until MID is up.
+
+We first fed XM7 from a 30 nA copy taken at PB through a diode, expecting the small current to
+need 2 us to charge XM7's gate. The surge pulled PB down with everything else and charged the
+diode's node within 0.1 us, so nothing changed. A start-up kick ten times weaker (XMU2 and XMU3
+at L=20 in the bias) cut the surge by only a tenth and did not help either. What works is a
+filter of 1 MOhm and 1.2 pF of pfet gate between that diode (SN) and XM7's gate (SG). The surge
+is lost in it, and the sink comes up over a few microseconds, after the first stage has taken
+the output. In the same run VREF now falls no lower than 1.2 V and VO no lower than 1.17 V, and
+the peak pin current at wake is 22 uA. The buffer settles at 236 us instead of 229 us, still
+well before ENG at 254 us. The wake bench prints the peak current at every corner as
+``ipeak_on_ua``.
+
+The 30 nA copy and XM7 have different lengths, so the sink is 1.4 uA at tt rather than the
+1.25 uA that W/L alone gives.

@@ -1,5 +1,5 @@
-pb_driver design notes
-======================
+pb_rel design notes
+===================
 
 Release timer fooled by the bias start-up
 -----------------------------------------
@@ -24,11 +24,15 @@ electrode. The pass switches now follow a copy of ENG delayed by about 0.3 us (b
 pass = ENG and ENGD, park = neither), so the gates' charge lands on the OTA's output, which
 absorbs it in well under a microsecond. VO moves by 7 mV at release at tt.
 
-Window edge at its slow limit
+Power-up with EN already high
 -----------------------------
 
-A design run outside CI checked how much of the 8 ms the widest window leaves. With Rc drawn as
-six units instead of four (gain about 21), the edges came to 61-67 mV at tt, 61-69 mV at ss_cold
-and 59-64 mV at ff_hot, and the residue from +200 mV settled in 7.15, 7.39 and 6.80 ms
-(`signoff sim` of the window and gap benches on a modified copy of the cells). The nominal design
-keeps both edges near 45 mV, which settles in 5.25 ms at ss_cold.
+The first release timer returned CT to VSS and charged it only through XMR while EN5 was low.
+When VDD came up with EN already high, EN5 followed VDD at once, ct started empty and ENG rose
+with the supply. The gates were released to an OTA with no bias yet, VO sat near VDD and MN
+pushed current into E. The ``vdd_on`` bench on the first cut reads 2.67 nC at tt with ENG at
+15 us, during the ramp. CT is now returned to VDD, so ct rises with the supply and the timer
+starts full, as after a sleep. ENG then comes 37 us after the ramp starts at tt and 44 us at
+ss_cold, and the charge is 0.5 pC at tt (``signoff sim`` of ``vdd_on`` on the schematic). The
+timer now sits in its own block outside the core, so ENG is a net of the top level and
+survives extraction.

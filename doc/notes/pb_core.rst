@@ -1,5 +1,5 @@
-pb_amp design notes
-===================
+pb_core design notes
+====================
 
 Driver loop unstable with a plain resistor network
 --------------------------------------------------
@@ -19,3 +19,12 @@ summing node's capacitance. The margins became 55-65 degrees with a driver condu
 degrees with both off (scratch run, tt, interim OTA, ideal bias and reference). The closed-loop
 bandwidth with the drivers off is then set by CF against the T-network, about 33 kHz, which
 still leaves the wake-up its budget.
+
+Window edge at its slow limit
+-----------------------------
+
+A design run outside CI checked how much of the 8 ms the widest window leaves. With Rc drawn as
+six units instead of four (gain about 21), the edges came to 61-67 mV at tt, 61-69 mV at ss_cold
+and 59-64 mV at ff_hot, and the residue from +200 mV settled in 7.15, 7.39 and 6.80 ms
+(`signoff sim` of the window and gap benches on a modified copy of the cells). The nominal design
+keeps both edges near 45 mV, which settles in 5.25 ms at ss_cold.
