@@ -58,20 +58,17 @@ XMPX X G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps
 * second stage
 * weak inversion for gm, L=1 against GIDL
 XM6 OUT X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 1.4 uA at tt, sinks 1 uA at 0.6 V
+* 1.25 uA, sinks 1 uA at 0.6 V
 XM7 OUT SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * slow sink start
-* The bias start-up sends about 25 uA down IB for 0.4 us at every wake. A sink mirrored
-* straight from IB then pulled OUT to VSS within 40 ns, long before the first stage could bring
-* X down from its clamp. XM7 now mirrors a 30 nA copy from PB through a 1 MOhm and 1.2 pF
-* filter (about 1 us), so the surge is lost in the filter and the sink comes up after the
-* first stage.
-XMSP SN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1:40 into XM7 by W/L, 1:45 as the lengths differ
-XMSN SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The bias start-up sends about 25 uA down IB for 0.4 us at every wake. XM7 mirrored straight
+* from IB then pulled OUT to VSS within 40 ns, long before the first stage could bring X down
+* from its clamp. XM7's gate now follows IB through a 1 MOhm and 1.2 pF filter (about 1 us),
+* so the surge is lost in it and the sink comes up after the first stage. Asleep, IB and so
+* XM7's gate sit at VSS.
 * filter, 10 units of 100 kOhm
-XRS1 SN S1 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS1 IB S1 VSS sky130_fd_pr__res_high_po_0p35 L=100
 XRS2 S1 S2 VSS sky130_fd_pr__res_high_po_0p35 L=100
 XRS3 S2 S3 VSS sky130_fd_pr__res_high_po_0p35 L=100
 XRS4 S3 S4 VSS sky130_fd_pr__res_high_po_0p35 L=100

@@ -7,14 +7,8 @@
 * L=1 against GIDL, W for 0.1 mV of skew
 XSW TOP EN5B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* window centring
-* The pfet driver needs about 150 mV more than the nfet at 1 uA, which made the upper window
-* edge 4.8 mV wider than the lower one at tt. This 9 um segment sets VREF 2.4 mV below VDD/2 and
-* centres the two edges at every corner.
-XRSK TOP TOPR VSS sky130_fd_pr__res_high_po_0p35 l=9
-
 * upper half, 50 units of 100 kOhm
-XRU01 TOPR U01 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRU01 TOP U01 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRU02 U01 U02 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRU03 U02 U03 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRU04 U03 U04 VSS sky130_fd_pr__res_high_po_0p35 l=100

@@ -177,8 +177,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - At every wake both OTA outputs fell to VSS for several us, and C1 coupled the step into
        E.
      - C
-     - The bias start-up surge reached the output sink straight through its mirror. The sink
-       now mirrors a 30 nA copy through a 1 MOhm and 1.2 pF filter, so it comes up after the
-       first stage (pb_ota design notes).
+     - The bias start-up surge reached the output sink straight through its mirror. XM7's gate
+       now follows IB through a 1 MOhm and 1.2 pF filter, so the sink comes up after the first
+       stage and stays off asleep (pb_ota design notes).
      - ``wake`` at every corner, which now also prints the peak E-pin current at wake
        (``ipeak_on_ua``).

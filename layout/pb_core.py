@@ -656,7 +656,7 @@ OTA_HEIGHT = 109.2
 AXIS = 26.0          # centre line of the transistor column
 
 # met3 tracks in the channel between transistors and resistors
-TRACK = {"VO": 50.2, "X": 51.0, "SN": 51.8, "SG": 52.6, "PB": 53.4, "G": 54.2}
+TRACK = {"VO": 50.2, "X": 51.0, "IB": 51.8, "SG": 52.6, "PB": 53.4, "G": 54.2}
 
 # resistor columns
 RES_X0 = 55.6
@@ -688,19 +688,20 @@ def draw_rows_n(cell):
     rect(cell, "met1", (22.35, ib_bar[1], 22.65, 9.66))
     drop(cell, 22.5, 9.5)
 
-    # XMPN and XMSN: PB | VSS | SN
+    # XMPN and a dummy tied to VSS: PB | VSS | VSS
     pair = fingers(cell, "n", 30.5, 4.2, 1, [4, 4], [UP, UP])
     ib = gate_bar(cell, pair, [0], "top")
-    sn = gate_bar(cell, pair, [1], "top")
-    join_strip(cell, pair, 2, sn, "left")
+    tie = gate_bar(cell, pair, [1], "top")
+    join_strip(cell, pair, 2, tie, "left")
     extend(cell, pair, 1, 2.9)
+    extend(cell, pair, 2, 2.9)
     rect(cell, "met1", (32.65, ib[1], 32.95, 9.66))
     drop(cell, 32.8, 9.5)
-    hline(cell, "met2", 0.16, 32.8, 9.5)
+    # IB also feeds the sink filter through the channel
+    hline(cell, "met2", 0.16, TRACK["IB"], 9.5)
+    drop(cell, TRACK["IB"], 9.5, "met2", "met3", 0.4)
     drop(cell, strip_centre(pair["sx"][0]), 4.44)
     to_track(cell, "PB", strip_centre(pair["sx"][0]), 4.44)
-    drop(cell, strip_centre(pair["sx"][2]), 4.98)
-    to_track(cell, "SN", strip_centre(pair["sx"][2]), 4.98)
 
     # XM7 (two fingers of W=10) and the leaker XMLK: VSS | VO | VSS | G
     sink = fingers(cell, "n", 41.0, 4.2, 10, [2, 2, 0.5], [UP, UP, DOWN])
@@ -853,18 +854,18 @@ def draw_second_stage(cell):
     rect(cell, "met1", (42.64, g[1], 42.94, 60.66))
     drop(cell, 42.79, 60.5)
 
-    # XMSP and XMG: SN | VDD | G, gate PB
+    # a dummy tied to VDD and XMG: VDD | VDD | G, XMG's gate on PB
     p1 = fingers(cell, "p", 32.0, y, 1, [4, 4], [UP, UP])
-    pb = gate_bar(cell, p1, [0, 1], "top")
+    tie = gate_bar(cell, p1, [0], "top")
+    pb = gate_bar(cell, p1, [1], "top")
+    join_strip(cell, p1, 0, tie, "right")
+    extend(cell, p1, 0, 57.0)
     extend(cell, p1, 1, 57.0)
     extend(cell, p1, 2, 60.66)
     drop(cell, strip_centre(p1["sx"][2]), 60.5)
     to_track(cell, "G", strip_centre(p1["sx"][2]), 60.5)
-    extend(cell, p1, 0, 62.66)
-    drop(cell, strip_centre(p1["sx"][0]), 62.5)
-    to_track(cell, "SN", strip_centre(p1["sx"][0]), 62.5)
-    rect(cell, "met1", (36.3, pb[1], 36.6, 61.66))
-    drop(cell, 36.45, 61.5)
+    rect(cell, "met1", (38.43, pb[1], 38.73, 61.66))
+    drop(cell, 38.58, 61.5)
 
     # XMPD: VDD | PB, diode
     p2 = fingers(cell, "p", 26.0, y, 1, [4], [UP])
@@ -917,11 +918,11 @@ def draw_ota_resistors(cell):
     # XRZ: X at the bottom of column 0, ZC at the top of column 4
     for i in range(4):
         link(i, i + 1, 1 if i % 2 == 0 else 0)
-    # XRS: SN at the bottom of column 5, SG at the bottom of column 14
+    # XRS: IB at the bottom of column 5, SG at the bottom of column 14
     for i in range(5, 14):
         link(i, i + 1, 1 if i % 2 == 1 else 0)
 
-    for net, column, y in (("X", 0, 53.5), ("SN", 5, 3.1), ("SG", 14, 3.9)):
+    for net, column, y in (("X", 0, 53.5), ("IB", 5, 3.1), ("SG", 14, 3.9)):
         drop(cell, columns[column], y)
         hline(cell, "met2", TRACK[net], columns[column], y)
         drop(cell, TRACK[net], y, "met2", "met3", 0.4)
@@ -942,7 +943,7 @@ def draw_ota(cell, x0, y0):
 
     # channel tracks
     rect(local, "met3", (TRACK["VO"] - 0.2, 0.0, TRACK["VO"] + 0.2, 100.4))
-    spans = {"X": (42.0, 68.32), "SN": (3.1, 62.5), "SG": (3.9, 80.82),
+    spans = {"X": (42.0, 68.32), "IB": (3.1, 9.5), "SG": (3.9, 80.82),
              "PB": (4.44, 61.5), "G": (11.0, 60.5)}
     for net, (y1, y2) in spans.items():
         vline(local, "met3", TRACK[net], y1, y2)

@@ -48,20 +48,25 @@ At every wake both OTA outputs fell to VSS within 40 ns and stayed there for sev
 microseconds. In the wake deck at ss_cold (one balanced pulse before EN, schematic, run outside
 CI) VREF sat at 0 V from 220.3 to 225 us and VO until 228 us, and the pin current into E peaked
 at 78 uA. Two things combine. The bias start-up pulls vbp and vcp to ground for about 0.4 us, so
-every bias output carries some 25 uA, and a sink mirrored straight from IB passes that on five
-times over while X still sits at VDD from its sleep clamp. The buffer's input MID also starts at
-VSS, so the buffer has nowhere better to go until MID is up.
+every bias output carries some 25 uA, and XM7, mirrored straight from IB, passed that on five
+times over while X still sat at VDD from its sleep clamp. The buffer's input MID also starts at
+VSS, so the buffer had nowhere better to go until MID was up.
 
 We first fed XM7 from a 30 nA copy taken at PB through a diode, expecting the small current to
 need 2 us to charge XM7's gate. The surge pulled PB down with everything else and charged the
 diode's node within 0.1 us, so nothing changed. A start-up kick ten times weaker (XMU2 and XMU3
-at L=20 in the bias) cut the surge by only a tenth and did not help either. What works is a
-filter of 1 MOhm and 1.2 pF of pfet gate between that diode (SN) and XM7's gate (SG). The surge
-is lost in it, and the sink comes up over a few microseconds, after the first stage has taken
-the output. In the same run VREF now falls no lower than 1.2 V and VO no lower than 1.17 V, and
-the peak pin current at wake is 22 uA. The buffer settles at 236 us instead of 229 us, still
-well before ENG at 254 us. The wake bench prints the peak current at every corner as
-``ipeak_on_ua``.
+at L=20 in the bias) cut the surge by only a tenth and did not help either. A filter of 1 MOhm
+and 1.2 pF of pfet gate between that diode and XM7's gate worked at wake, but asleep the diode
+held the leakage that XMSP mirrored from XMPN. It sat at 0.4 V, and at 70 C each XM7 drew
+5 to 17 nA out of its output, which dragged VREF and VO down and pulled the same current out of
+the electrode through R1 (the ``vddl_loss`` and ``vdd_ramp`` decks read 11 to 17 nA on the E
+pin). A wide leaker on the diode only brought it from 0.4 to 0.35 V, and an inverter on G to
+switch it off drew 22 uA while G decayed through mid-rail after a VDDL loss.
 
-The 30 nA copy and XM7 have different lengths, so the sink is 1.4 uA at tt rather than the
-1.25 uA that W/L alone gives.
+XM7's gate now follows IB itself through the filter. IB is held at VSS asleep by the bias
+block, so the sink is off asleep, and the surge at wake is lost in the filter. In the ss_cold
+wake deck VO now falls no lower than 0.78 V (from 3.8 V after the pulse, towards 2.25 V), the
+peak pin current at wake is 21 uA, VREF settles by 233 us and ENG comes at 254 us. The lowest
+point is an undershoot while VREF comes down from where the pulse left it, 8 us after the
+wake, not a slam at the wake itself. The wake bench prints the peak current at every corner as
+``ipeak_on_ua``.
