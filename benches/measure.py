@@ -331,7 +331,9 @@ def startup(folder):
 
     The deck writes the operating point's branch voltage (startup_op.dat) and the transient
     from sleep (startup.dat). A reference below FLOOR_V means the operating point found the
-    zero-current state, so the run fails rather than calling a dead bias started.
+    zero-current state, so the run fails rather than calling a dead bias started. A bias that
+    has not settled by the end of the run is given the run's length after EN, a lower bound of
+    its start-up time that is far beyond the limit.
     """
     reference = read_table(os.path.join(folder, "startup_op.dat"), ["vres"], min_rows=1)["vres"][0]
     if reference < STARTUP_FLOOR_V:
@@ -339,7 +341,11 @@ def startup(folder):
     table = read_table(os.path.join(folder, "startup.dat"), ["time", "v(en)", "vres", "v(vddl)"])
     t = table["time"]
     t_on = crossing(t, table["v(en)"], 0.5 * table["v(vddl)"][0])
-    started = last_outside(t, table["vres"], reference, 0.1 * reference, t_on, t[-1])
+    try:
+        started = last_outside(t, table["vres"], reference, 0.1 * reference, t_on, t[-1])
+    except MeasureError:
+        # Not started by the end of the run: the run's length after EN is a lower bound.
+        started = t[-1]
     return {"t_start_us": (started - t_on) * 1e6}
 
 

@@ -71,43 +71,43 @@ Extracted layout of pb_core; schematic of pb_ls, pb_bias, pb_rel, pb_ota.
      - Figure and limit
    * - window_hi
      - met
-     - 51.9362 mV (at least 25, at most 65) at ss_0c_5v5
+     - 51.9487 mV (at least 25, at most 65) at ss_0c_5v5
    * - window_lo
      - met
-     - 46.4007 mV (at least 25, at most 65) at ss_0c_5v5
+     - 46.3896 mV (at least 25, at most 65) at ss_0c_5v5
    * - leak
      - met
-     - 0.030806 nA (at least -2, at most 2) at ss_0c_5v5
+     - 0.032499 nA (at least -2, at most 2) at ss_0c_5v5
    * - idd_sleep
      - met
-     - 1.01693 nA (at most 100) at ss_0c_5v5 temp=70
+     - 0.994965 nA (at most 100) at ss_0c_5v5 temp=70
    * - wake
      - met
-     - 37.333 us (at most 50) at ss_0c_5v5
+     - 37.3234 us (at most 50) at ss_0c_5v5
    * - charge_on
      - met
-     - 0.00227009 nC (at least -1, at most 1) at ss_0c_5v5
+     - 0.00136084 nC (at least -1, at most 1) at ss_0c_5v5
    * - charge_off
      - met
-     - -0.0151406 nC (at least -1, at most 1) at ss_0c_5v5
+     - 0.000957512 nC (at least -1, at most 1) at ss_0c_5v5
    * - charge_on_0p2
      - met
-     - 0.00227009 nC (at least -0.2, at most 0.2) at ss_0c_5v5
+     - 0.00136084 nC (at least -0.2, at most 0.2) at ss_0c_5v5
    * - charge_off_0p2
      - met
-     - -0.0151406 nC (at least -0.2, at most 0.2) at ss_0c_5v5
+     - 0.000957512 nC (at least -0.2, at most 0.2) at ss_0c_5v5
    * - buf_pm
      - met
-     - 67.1264 deg (at least 45) at ss_0c_5v5
+     - 65.0936 deg (at least 45) at ss_0c_5v5
    * - amp_pm
      - met
-     - 84.4773 deg (at least 45) at ss_0c_5v5
+     - 84.2907 deg (at least 45) at ss_0c_5v5
    * - loop_pm
      - met
-     - 67.1673 deg (at least 45) at ss_0c_5v5
+     - 65.9528 deg (at least 45) at ss_0c_5v5
    * - startup
      - met
-     - 2.27207 us (at most 20) at ss_0c_5v5
+     - 2.26592 us (at most 20) at ss_0c_5v5
 
 ff_70c_4v5
 ----------
@@ -124,43 +124,43 @@ Extracted layout of pb_core; schematic of pb_ls, pb_bias, pb_rel, pb_ota.
      - Figure and limit
    * - window_hi
      - met
-     - 42.4269 mV (at least 25, at most 65) at ff_70c_4v5
+     - 42.4516 mV (at least 25, at most 65) at ff_70c_4v5
    * - window_lo
      - met
-     - 38.668 mV (at least 25, at most 65) at ff_70c_4v5
+     - 38.6445 mV (at least 25, at most 65) at ff_70c_4v5
    * - leak
      - met
-     - 0.0375607 nA (at least -2, at most 2) at ff_70c_4v5
+     - 0.0417511 nA (at least -2, at most 2) at ff_70c_4v5
    * - idd_sleep
      - met
-     - 1.53312 nA (at most 100) at ff_70c_4v5 temp=70
+     - 1.51186 nA (at most 100) at ff_70c_4v5 temp=70
    * - wake
      - met
-     - 15.9434 us (at most 50) at ff_70c_4v5
+     - 15.9317 us (at most 50) at ff_70c_4v5
    * - charge_on
      - met
-     - 0.000853502 nC (at least -1, at most 1) at ff_70c_4v5
+     - 0.000135635 nC (at least -1, at most 1) at ff_70c_4v5
    * - charge_off
      - met
-     - -0.0192049 nC (at least -1, at most 1) at ff_70c_4v5
+     - 0.000731026 nC (at least -1, at most 1) at ff_70c_4v5
    * - charge_on_0p2
      - met
-     - 0.000853502 nC (at least -0.2, at most 0.2) at ff_70c_4v5
+     - 0.000135635 nC (at least -0.2, at most 0.2) at ff_70c_4v5
    * - charge_off_0p2
      - met
-     - -0.0192049 nC (at least -0.2, at most 0.2) at ff_70c_4v5
+     - 0.000731026 nC (at least -0.2, at most 0.2) at ff_70c_4v5
    * - buf_pm
      - met
-     - 63.501 deg (at least 45) at ff_70c_4v5
+     - 59.6109 deg (at least 45) at ff_70c_4v5
    * - amp_pm
      - met
-     - 82.7184 deg (at least 45) at ff_70c_4v5
+     - 82.1734 deg (at least 45) at ff_70c_4v5
    * - loop_pm
      - met
-     - 65.1719 deg (at least 45) at ff_70c_4v5
+     - 63.3455 deg (at least 45) at ff_70c_4v5
    * - startup
      - met
-     - 2.04876 us (at most 20) at ff_70c_4v5
+     - 2.05757 us (at most 20) at ff_70c_4v5
 
 ss_0c_4v5_lowrc
 ---------------
@@ -177,43 +177,43 @@ Extracted layout of pb_core; schematic of pb_ls, pb_bias, pb_rel, pb_ota.
      - Figure and limit
    * - window_hi
      - met
-     - 49.1272 mV (at least 25, at most 65) at ss_0c_4v5_lowrc
+     - 49.1343 mV (at least 25, at most 65) at ss_0c_4v5_lowrc
    * - window_lo
      - met
-     - 43.4674 mV (at least 25, at most 65) at ss_0c_4v5_lowrc
+     - 43.4594 mV (at least 25, at most 65) at ss_0c_4v5_lowrc
    * - leak
      - met
-     - 0.0286378 nA (at least -2, at most 2) at ss_0c_4v5_lowrc
+     - 0.0299074 nA (at least -2, at most 2) at ss_0c_4v5_lowrc
    * - idd_sleep
      - met
-     - 0.680413 nA (at most 100) at ss_0c_4v5_lowrc temp=70
+     - 0.66324 nA (at most 100) at ss_0c_4v5_lowrc temp=70
    * - wake
      - met
-     - 25.9101 us (at most 50) at ss_0c_4v5_lowrc
+     - 25.7539 us (at most 50) at ss_0c_4v5_lowrc
    * - charge_on
      - met
-     - 0.00143757 nC (at least -1, at most 1) at ss_0c_4v5_lowrc
+     - 5.22426e-05 nC (at least -1, at most 1) at ss_0c_4v5_lowrc
    * - charge_off
      - met
-     - -0.0186703 nC (at least -1, at most 1) at ss_0c_4v5_lowrc
+     - 0.000851871 nC (at least -1, at most 1) at ss_0c_4v5_lowrc
    * - charge_on_0p2
      - met
-     - 0.00143757 nC (at least -0.2, at most 0.2) at ss_0c_4v5_lowrc
+     - 5.22426e-05 nC (at least -0.2, at most 0.2) at ss_0c_4v5_lowrc
    * - charge_off_0p2
      - met
-     - -0.0186703 nC (at least -0.2, at most 0.2) at ss_0c_4v5_lowrc
+     - 0.000851871 nC (at least -0.2, at most 0.2) at ss_0c_4v5_lowrc
    * - buf_pm
      - met
-     - 60.8285 deg (at least 45) at ss_0c_4v5_lowrc
+     - 59.3715 deg (at least 45) at ss_0c_4v5_lowrc
    * - amp_pm
      - met
-     - 82.3874 deg (at least 45) at ss_0c_4v5_lowrc
+     - 81.9838 deg (at least 45) at ss_0c_4v5_lowrc
    * - loop_pm
      - met
-     - 64.5802 deg (at least 45) at ss_0c_4v5_lowrc
+     - 63.4087 deg (at least 45) at ss_0c_4v5_lowrc
    * - startup
      - met
-     - 2.09761 us (at most 20) at ss_0c_4v5_lowrc
+     - 2.09769 us (at most 20) at ss_0c_4v5_lowrc
 
 ff_70c_5v5_highrc
 -----------------
@@ -230,40 +230,40 @@ Extracted layout of pb_core; schematic of pb_ls, pb_bias, pb_rel, pb_ota.
      - Figure and limit
    * - window_hi
      - met
-     - 45.2884 mV (at least 25, at most 65) at ff_70c_5v5_highrc
+     - 45.3318 mV (at least 25, at most 65) at ff_70c_5v5_highrc
    * - window_lo
      - met
-     - 41.6917 mV (at least 25, at most 65) at ff_70c_5v5_highrc
+     - 41.6506 mV (at least 25, at most 65) at ff_70c_5v5_highrc
    * - leak
      - met
-     - 0.0357287 nA (at least -2, at most 2) at ff_70c_5v5_highrc
+     - 0.0410611 nA (at least -2, at most 2) at ff_70c_5v5_highrc
    * - idd_sleep
      - met
-     - 2.2734 nA (at most 100) at ff_70c_5v5_highrc temp=70
+     - 2.24373 nA (at most 100) at ff_70c_5v5_highrc temp=70
    * - wake
      - met
-     - 28.6498 us (at most 50) at ff_70c_5v5_highrc
+     - 28.717 us (at most 50) at ff_70c_5v5_highrc
    * - charge_on
      - met
-     - 0.0015397 nC (at least -1, at most 1) at ff_70c_5v5_highrc
+     - 0.00155491 nC (at least -1, at most 1) at ff_70c_5v5_highrc
    * - charge_off
      - met
-     - -0.0169005 nC (at least -1, at most 1) at ff_70c_5v5_highrc
+     - 0.000806593 nC (at least -1, at most 1) at ff_70c_5v5_highrc
    * - charge_on_0p2
      - met
-     - 0.0015397 nC (at least -0.2, at most 0.2) at ff_70c_5v5_highrc
+     - 0.00155491 nC (at least -0.2, at most 0.2) at ff_70c_5v5_highrc
    * - charge_off_0p2
      - met
-     - -0.0169005 nC (at least -0.2, at most 0.2) at ff_70c_5v5_highrc
+     - 0.000806593 nC (at least -0.2, at most 0.2) at ff_70c_5v5_highrc
    * - buf_pm
      - met
-     - 71.3544 deg (at least 45) at ff_70c_5v5_highrc
+     - 66.2713 deg (at least 45) at ff_70c_5v5_highrc
    * - amp_pm
      - met
-     - 84.0163 deg (at least 45) at ff_70c_5v5_highrc
+     - 83.6181 deg (at least 45) at ff_70c_5v5_highrc
    * - loop_pm
      - met
-     - 68.1841 deg (at least 45) at ff_70c_5v5_highrc
+     - 66.2086 deg (at least 45) at ff_70c_5v5_highrc
    * - startup
      - met
-     - 2.06848 us (at most 20) at ff_70c_5v5_highrc
+     - 2.06389 us (at most 20) at ff_70c_5v5_highrc

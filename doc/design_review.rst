@@ -5,6 +5,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
 hand. They worked concrete cases through it and reported the faults below, each with a failing
 case. Findings 1 to 9 came from the review of the plan before any circuit existed, S1 to S3 from a
 second reading of the plan, and 10 to 15 from the review of the first cut on the schematic.
+Finding 16 came from our own mismatch runs while closing 14.
 Severity A breaks a binding row, B is likely to break one at a corner, C costs margin or breaks a
 CI check.
 
@@ -169,10 +170,14 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - With Rc returned to VREF each window edge carries 1.58 times the amplifier's offset, not
        1.06, so the 4 sigma budget of the plan is spent.
      - C
-     - Re-budgeted from the crossings and 40 mismatch samples on the extracted core at each
-       corner (pb_core design notes). No edge came within 10 mV of a limit, so neither the input
-       pair nor Ra/Rc was changed.
-     - ``window_hi_mc`` and ``window_lo_mc`` on the extracted core, and ``doc/crossings.rst``.
+     - Re-budgeted from the crossings and from 40 mismatch samples on the extracted core (pb_core
+       design notes): sigma of an edge 2.1 mV, of which 1.7 mV is the amplifier's offset. The
+       sign-off corners keep more than 10 mV to both limits, but the crossings combined with
+       mismatch come within 8.5 mV. A four times larger input pair only reached 9.6 mV in a
+       trial, and centring the window broke the wake-up, so neither is in the design and the
+       margin stays on the pending list.
+     - ``window_hi_mc`` and ``window_lo_mc``, and the project rows ``window_hi_mc_5v5`` and
+       ``window_lo_mc_4v5`` (40 samples at the two crossings), on the extracted core.
    * - 15
      - At every wake both OTA outputs fell to VSS for several us, and C1 coupled the step into
        E.
@@ -182,3 +187,11 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        stage and stays off asleep (pb_ota design notes).
      - ``wake`` at every corner, which now also prints the peak E-pin current at wake
        (``ipeak_on_ua``).
+   * - 16
+     - The wake row is judged on the nominal sample only. After the release VO moves by 31 to
+       50 mV per millivolt of offset, at about 10 kHz of closed-loop bandwidth at ss_cold, and 8
+       of 10 mismatch samples at ss_cold woke in 54 to 78 us.
+     - B
+     - None yet. The clamp must open well before the gates are released, or the amplifier must
+       settle faster with the drivers off; both change the core. On the pending list.
+     - Project row ``wake_mc`` (10 samples at ss_cold), pending.

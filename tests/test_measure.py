@@ -394,10 +394,10 @@ def test_startup_dead_reference_fails(tmp_path):
         measure.startup(str(tmp_path))
 
 
-def test_startup_never_reaching_reference_fails(tmp_path):
+def test_startup_never_reaching_reference_reads_run_length(tmp_path):
+    # the branch settles at half the reference: not started within the 100 us after EN
     startup_tables(tmp_path, 0.01, 3e-6, final=0.005)
-    with pytest.raises(measure.MeasureError):
-        measure.startup(str(tmp_path))
+    assert measure.startup(str(tmp_path))["t_start_us"] == pytest.approx(100.0, abs=0.01)
 
 
 def test_main_rejects_unknown_bench(capsys):

@@ -28,3 +28,69 @@ six units instead of four (gain about 21), the edges came to 61-67 mV at tt, 61-
 and 59-64 mV at ff_hot, and the residue from +200 mV settled in 7.15, 7.39 and 6.80 ms
 (`signoff sim` of the window and gap benches on a modified copy of the cells). The nominal design
 keeps both edges near 45 mV, which settles in 5.25 ms at ss_cold.
+
+C1 against CF after extraction
+------------------------------
+
+The schematic had C1 as 31 MIM units against one for CF, matching the gain of 31.1. The drawn
+core adds 64 fF of wiring from the summing node to E beside C1 (about 2 fF of met4 fringe on each
+unit and the straps) and 3.3 fF from the summing node to VOF beside CF (the clamp and its wire).
+With 31 units C1/CF came to 30.0 in the extraction, so C1 now has 32 units and the ratio is 31.0
+(``signoff extract signoff/pb_core.toml pb_core``, unit taken as 38.5 fF).
+
+Window spread over the crossings and mismatch
+---------------------------------------------
+
+With Rc returned to VREF each edge carries (1 + Ra/Rc + A)/(1 + A) = 1.58 times the amplifier's
+offset. The window bench now also prints VREF's own offset from VDD/2, which splits the spread of
+an edge over 40 mismatch samples at tt (extracted core) as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Sigma
+   * - VREF - VDD/2 (buffer offset and divider)
+     - 1.32 mV
+   * - amplifier offset times 1.58
+     - 1.68 mV
+   * - one edge
+     - 2.08 mV
+
+The plan had budgeted 4 sigma of 8 mV, and this is 8.3 mV. The spread is the same for both edges
+and moves them in opposite directions. On top of it the edges follow the drivers' thresholds
+over process, supply and temperature: both are widest at ss, 0 C and 5.5 V (51.9 and 46.4 mV) and
+narrowest at ff, 70 C and 4.5 V (42.4 and 38.7 mV), and the upper edge sits about 5 mV above the
+lower one everywhere, because the pfet driver needs about 150 mV more than the nfet at 1 uA.
+
+Each of the sign-off corners alone leaves more than 10 mV to the limits: over 40 samples the
+edges stay between 36.9 and 53.3 mV. The crossings combined with mismatch do not. At ss, 0 C and
+5.5 V the upper edge reaches 56.5 mV, and at ff, 70 C and 4.5 V the lower edge 34.3 mV (sign-off
+run of 2026-12-20, rows ``window_hi_mc_5v5`` and ``window_lo_mc_4v5``, which now keep these two
+cases in CI). We tried two changes, each with 40 samples at ss, 0 C and 5.5 V on the schematic:
+
+- Both OTAs' input pairs four times larger (W=16 L=12 a finger): the edge's sigma fell from 2.1
+  to 1.6 mV, but the upper edge still reached 55.4 mV, 9.6 mV from the limit. Lowering Ra/Rc to
+  10 would take the amplifier's part down by another 17 %, which by the same split leaves the
+  edge at about 55.1 mV, so the two remedies together only just reach the 10 mV margin. Neither
+  is in the design, because both mean redrawing the core for that.
+- Centring the window with VREF 2.4 mV below VDD/2 (a 9 um segment on top of the divider): the
+  edges then stayed between 37.2 and 52.7 mV at both crossings, 12 mV from either limit. It broke
+  the wake-up, though. After the release VO has to move by the same 2.4 mV times the gain, which
+  at ss_cold took 74 us against 50 us, so the centring was taken out again.
+
+The margin at the crossings stays open on the pending list (``window_margin``). The binding rows
+hold with 8.5 mV to spare.
+
+Wake-up over mismatch
+---------------------
+
+The wake row is judged on the nominal sample, where VREF and VO agree to well under a millivolt
+at the release. In a real part they differ by the offsets, and after the release VO has to move
+by A times VREF's offset plus (Ra/Rc + A) times the amplifier's, 31 and 50 mV per millivolt. With the drivers off the amplifier's closed-loop bandwidth is about 10 kHz at ss_cold
+(a 17 us time constant after the release, seen in the centring trial above), so such a step
+takes several tens of microseconds to come within 10 mV. Ten mismatch samples at ss_cold woke in
+31 to 78 us, eight of them over 50 us (``signoff sim signoff/padbalancer.toml wake --corner
+ss_cold --samples 10``, extracted core). The project row ``wake_mc`` keeps this in CI and is on
+the pending list. The release sequence (opening the clamp well before the gates are released)
+or a faster amplifier must change, and both touch the core.

@@ -36,3 +36,12 @@ starts full, as after a sleep. ENG then comes 37 us after the ramp starts at tt 
 ss_cold, and the charge is 0.5 pC at tt (``signoff sim`` of ``vdd_on`` on the schematic). The
 timer now sits in its own block outside the core, so ENG is a net of the top level and
 survives extraction.
+
+Wake-up at the slow crossing
+----------------------------
+
+The plan expected the wake-up near 42 us at ss, 0 C and 5.5 V, against 50 us. The crossing run
+reads 37.3 us there, with the extracted core (``doc/crossings.rst``), the slowest of all the
+nominal runs (ss_cold at 4.5 V reads 34.6 us). The timer has to pull ct from VDD down to the
+inverter's threshold, near VDD/2, with a current that hardly depends on the supply, so its delay
+grows with VDD.
