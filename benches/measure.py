@@ -341,11 +341,10 @@ def startup(folder):
     table = read_table(os.path.join(folder, "startup.dat"), ["time", "v(en)", "vres", "v(vddl)"])
     t = table["time"]
     t_on = crossing(t, table["v(en)"], 0.5 * table["v(vddl)"][0])
-    try:
-        started = last_outside(t, table["vres"], reference, 0.1 * reference, t_on, t[-1])
-    except MeasureError:
-        # Not started by the end of the run: the run's length after EN is a lower bound.
-        started = t[-1]
+    if abs(table["vres"][-1] - reference) > 0.1 * reference:
+        # not started by the end of the run: the run's length after EN is a lower bound
+        return {"t_start_us": (t[-1] - t_on) * 1e6}
+    started = last_outside(t, table["vres"], reference, 0.1 * reference, t_on, t[-1])
     return {"t_start_us": (started - t_on) * 1e6}
 
 
