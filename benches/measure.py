@@ -268,20 +268,22 @@ def phase_margin(freq, gain, unstable_poles=0):
                            "which is positive feedback")
 
     margins = []
+    last = 0
     for k in range(1, len(freq)):
         a, b = math.log(magnitude[k - 1]), math.log(magnitude[k])
         if (a >= 0) != (b >= 0):
             crossing = phase[k - 1] + (phase[k] - phase[k - 1]) * a / (a - b)
             margins.append(180 - abs((crossing + 180) % 360 - 180))
+            last = k
     if not margins:
         raise MeasureError("loop gain does not cross one")
     # A loop stated to have no unstable pole whose phase climbs past +90 deg before it crosses
     # one has an unstated pole in the right half plane, or a band of positive feedback, which
     # the encirclement count alone can miss.
-    last = int(np.nonzero(np.diff(np.sign(np.log(magnitude))))[0][-1]) + 1
-    if unstable_poles == 0 and np.max(phase[:last + 1]) > 90:
-        raise MeasureError(f"loop gain reaches {np.max(phase[:last + 1]):.0f} deg below the "
-                           "crossover, a band of positive feedback, so no phase margin can be read")
+    lead = float(np.max(phase[:last + 1]))
+    if unstable_poles == 0 and lead > 90:
+        raise MeasureError(f"loop gain reaches {lead:.0f} deg below the crossover, a band of "
+                           "positive feedback, so no phase margin can be read")
 
     encirclements = 0
     gains = []

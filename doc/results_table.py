@@ -36,8 +36,9 @@ def limit(row):
 
 def source(config, notes):
     """Which blocks the benches simulated from their layout and which from their schematic."""
-    library = load(config)["library"]
-    drawn = [cell["name"] for cell in load(config).get("cell", []) if cell.get("layout")]
+    settings = load(config)
+    library = settings["library"]
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
     if library.get("layout"):
         drawn += [name for name in library["cells"] if name not in drawn]
     schematic = []
