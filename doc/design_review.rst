@@ -65,8 +65,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - Every bench drives EN from a source at the corner's VDDL through 1 kOhm with 5 ns edges,
        and the latch is sized at ss, 0 C, 5.5 V with EN at 1.62 V.
      - ``startup`` and ``wake`` at ss_cold. The level shifter alone was also run at ss, 0 C,
-       5.5 V with EN at 1.62 V during its design (delay under 5 ns). That run is not part of CI,
-       and the crossing runs of every block are on the pending list.
+       5.5 V with EN at 1.62 V during its design (delay under 5 ns). That run is not part of CI.
+       The shortest bench of every block at the four crossings is in ``doc/crossings.rst``.
    * - 6
      - Releasing the parked gates kicks VO by about 60 mV, which the slow loop then has to settle
        inside the wake budget.
@@ -174,8 +174,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        design notes): sigma of an edge 2.1 mV, of which 1.7 mV is the amplifier's offset. The
        sign-off corners keep more than 10 mV to both limits, but the crossings combined with
        mismatch come within 8.5 mV. A four times larger input pair only reached 9.6 mV in a
-       trial, and centring the window broke the wake-up, so neither is in the design and the
-       margin stays on the pending list.
+       trial, and centring the window broke the wake-up, so neither is in the design. The 10 mV
+       margin at the crossings is not met and stays open with the wake-up of finding 16.
      - ``window_hi_mc`` and ``window_lo_mc``, and the project rows ``window_hi_mc_5v5`` and
        ``window_lo_mc_4v5`` (40 samples at the two crossings), on the extracted core.
    * - 15

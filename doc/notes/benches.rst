@@ -40,7 +40,8 @@ Reference buffer loop with a band of positive feedback
 ------------------------------------------------------
 
 Once ``phase_margin`` refused loops of the wrong sign, ``buf_stb`` failed at every corner: at
-10 Hz, the bottom of the old sweep, its loop gain was -1.7e4. The amplifier's shunt arm Rc
+10 Hz, the bottom of the old sweep, its loop gain was -1.7e4 (``signoff sim`` of ``buf_stb`` at
+tt and ff_hot, extracted core). The amplifier's shunt arm Rc
 returns to VREF, and behind it the amplifier raises the tee node by about 2.4 times any move of
 VREF, so the arm is a negative conductance of about 6 uS on the buffer's output. The buffer's
 open-loop output resistance is far higher, so with the loop broken the VREF node has a pole in
@@ -54,3 +55,13 @@ below every pole, and the measurement counts the encirclements against the numbe
 open-loop poles that the bench states (one for ``buf_stb``, none for the others) and fails when
 they differ. The margin is then the phase distance to the -1 point at each unity crossing,
 63.9 deg for the buffer at tt on the extracted core (``tests/cases/buf_stb_tt.dat``).
+
+Planted start-up fault read as a crash
+--------------------------------------
+
+The planted start-up slip (the kick's foot switch on EN5B) leaves the bias at its zero-current
+state until leakage starts it. The start-up measurement then raised an error because the branch
+never came within 10 % of its reference, and sign-off counts a run without a figure as a crash,
+not as a caught fault. A bias that has not settled by the end of the run is now given the run's
+length after EN (100 us) as a lower bound of its start-up time, which fails the 20 us row. The
+fault now fails ``startup`` at tt and ss_cold (sign-off run of 2026-12-20).

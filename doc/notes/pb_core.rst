@@ -43,7 +43,8 @@ Window spread over the crossings and mismatch
 
 With Rc returned to VREF each edge carries (1 + Ra/Rc + A)/(1 + A) = 1.58 times the amplifier's
 offset. The window bench now also prints VREF's own offset from VDD/2, which splits the spread of
-an edge over 40 mismatch samples at tt (extracted core) as follows.
+an edge over 40 mismatch samples at tt as follows (``signoff sim signoff/padbalancer.toml window
+--corner tt``, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -61,13 +62,15 @@ The plan had budgeted 4 sigma of 8 mV, and this is 8.3 mV. The spread is the sam
 and moves them in opposite directions. On top of it the edges follow the drivers' thresholds
 over process, supply and temperature: both are widest at ss, 0 C and 5.5 V (51.9 and 46.4 mV) and
 narrowest at ff, 70 C and 4.5 V (42.4 and 38.7 mV), and the upper edge sits about 5 mV above the
-lower one everywhere, because the pfet driver needs about 150 mV more than the nfet at 1 uA.
+lower one everywhere, because the pfet driver needs about 150 mV more than the nfet at 1 uA
+(nominal samples from ``make crossings``, ``doc/crossings.rst``).
 
 Each of the sign-off corners alone leaves more than 10 mV to the limits: over 40 samples the
 edges stay between 36.9 and 53.3 mV. The crossings combined with mismatch do not. At ss, 0 C and
 5.5 V the upper edge reaches 56.5 mV, and at ff, 70 C and 4.5 V the lower edge 34.3 mV (sign-off
 run of 2026-12-20, rows ``window_hi_mc_5v5`` and ``window_lo_mc_4v5``, which now keep these two
-cases in CI). We tried two changes, each with 40 samples at ss, 0 C and 5.5 V on the schematic:
+cases in CI). We tried two changes on modified copies of the cells, each with 40 samples at
+ss, 0 C and 5.5 V (``signoff sim`` of the window bench on the schematic, outside CI):
 
 - Both OTAs' input pairs four times larger (W=16 L=12 a finger): the edge's sigma fell from 2.1
   to 1.6 mV, but the upper edge still reached 55.4 mV, 9.6 mV from the limit. Lowering Ra/Rc to
@@ -79,8 +82,9 @@ cases in CI). We tried two changes, each with 40 samples at ss, 0 C and 5.5 V on
   the wake-up, though. After the release VO has to move by the same 2.4 mV times the gain, which
   at ss_cold took 74 us against 50 us, so the centring was taken out again.
 
-The margin at the crossings stays open on the pending list (``window_margin``). The binding rows
-hold with 8.5 mV to spare.
+The 10 mV margin at the crossings is therefore not met. The binding rows hold with 8.5 mV to
+spare, so nothing fails in sign-off, and the margin stays open until the core changes for the
+wake-up below.
 
 Wake-up over mismatch
 ---------------------

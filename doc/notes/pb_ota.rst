@@ -60,12 +60,12 @@ and 1.2 pF of pfet gate between that diode and XM7's gate worked at wake, but as
 held the leakage that XMSP mirrored from XMPN. It sat at 0.4 V, and at 70 C each XM7 drew
 5 to 17 nA out of its output, which dragged VREF and VO down and pulled the same current out of
 the electrode through R1 (the ``vddl_loss`` and ``vdd_ramp`` decks read 11 to 17 nA on the E
-pin). A wide leaker on the diode only brought it from 0.4 to 0.35 V, and an inverter on G to
+pin, ``signoff sim`` at ff_hot and ss_cold on the schematic). A wide leaker on the diode only brought it from 0.4 to 0.35 V, and an inverter on G to
 switch it off drew 22 uA while G decayed through mid-rail after a VDDL loss.
 
 XM7's gate now follows IB itself through the filter. IB is held at VSS asleep by the bias
 block, so the sink is off asleep, and the surge at wake is lost in the filter. In the ss_cold
-wake deck VO now falls no lower than 0.78 V (from 3.8 V after the pulse, towards 2.25 V), the
+wake deck (``signoff sim`` on the schematic, outside CI) VO now falls no lower than 0.78 V (from 3.8 V after the pulse, towards 2.25 V), the
 peak pin current at wake is 21 uA, VREF settles by 233 us and ENG comes at 254 us. The lowest
 point is an undershoot while VREF comes down from where the pulse left it, 8 us after the
 wake, not a slam at the wake itself. The wake bench prints the peak current at every corner as

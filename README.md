@@ -93,7 +93,8 @@ In padbalancer: extracted pb_core; schematic pb_ls, pb_bias, pb_rel, pb_ota.
 
 Open items, with their reasons, are listed in `signoff/pending`: the model rows, which come
 next, the wake-up over mismatch (8 of 10 samples at ss_cold are slower than 50 us, see the
-pb_core design notes) and the window's margin at the crossings.
+pb_core design notes). The window's edges keep only 8.5 mV to their limits where the crossings
+meet mismatch, short of the 10 mV the design aims at (same notes).
 
 ## Layout
 
