@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cycle test unit signoff tables crossings layout layout-plot clean
+.PHONY: all deps cycle test unit signoff tables crossings layout layout-plot model mc longrun datasheet clean
 
 all: cycle
 
@@ -40,6 +40,20 @@ test: layout unit signoff
 # shortest bench of each block at the range crossings, outside CI
 crossings: deps layout
 	$(PYTHON) benches/crossings.py
+
+# the behavioural model, for use outside the benches (they compile their own copy)
+model: build/model/padbalancer.osdi
+
+build/model/padbalancer.osdi: model/padbalancer.va
+	mkdir -p build/model
+	openvaf model/padbalancer.va -o $@
+
+# records too long for CI, written to doc/records
+mc: deps layout
+	$(PYTHON) records/window_mc.py
+
+longrun: deps layout
+	$(PYTHON) records/longrun.py
 
 tables: deps
 	$(MAKE) -C sizing tables
