@@ -55,6 +55,10 @@ mc: deps layout
 longrun: deps layout
 	$(PYTHON) records/longrun.py
 
+# datasheet and README table from the last `make signoff`
+datasheet: deps
+	$(PYTHON) doc/datasheet.py build/signoff
+
 tables: deps
 	$(MAKE) -C sizing tables
 

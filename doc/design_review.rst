@@ -89,12 +89,17 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - C
      - The planted fault draws R1 with three times its segments (gain about 11, edges near
        130 mV).
-     - Not built yet; on the pending list with the model it must move.
+     - Fault ``r1_triple`` (``tests/faults/r1_triple.patch``), aimed at the ``longrun`` row.
+       Refitted on the faulted core at tt the model reads a gain of 9.9, edges of 133 and
+       119 mV and 148 mV at the end of the first gap (``benches/model_bench.py`` on the
+       faulted run's header and extracted netlist).
    * - 9
      - A 10 s model run with 1 us print steps makes ngspice cap its step at the print step.
      - C
      - The long-run deck sets its own maximum step.
-     - Not built yet (the model); on the pending list.
+     - ``benches/longrun.sp`` runs with a 10 ms print step under ``.options interp`` and a
+       50 us maximum step, one point a gap. The ``model`` bench prints its run time
+       (``longrun_s``), 6 to 19 s for 1000 cycles at the three corners.
    * - S1
      - With R1 of 1 MOhm, ordinary mismatch of the two OTAs and the divider puts about 40 % of
        parts over the 2 nA zero-residue current at ff_hot, while the nominal sample passes.

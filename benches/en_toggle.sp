@@ -1,0 +1,31 @@
+* en_toggle: residue removal with EN dropped for 200 us in the middle of the gap
+.include cells/pb_vref.spice
+.include cells/padbalancer.spice
+
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+Xdut vddl vdd 0 en e padbalancer
+
+* high from the gap's start, low again from 2.0 ms to 2.2 ms
+Ven ensrc 0 PWL(0 0 210u 0 210.005u {vddl} 2m {vddl} 2.000005m 0 2.2m 0 2.200005m {vddl})
+Ren ensrc en 1k
+
+* electrode, double layer charged to vdl0
+Rs e el 2k
+Cdl el ret 2.2u IC={vdl0}
+Vret ret 0 {vdd/2}
+.ic v(el)={vdd/2+vdl0}
+
+* stimulator: cathodic then anodic, 0.8 mA, 100 us each
+Istim ret e PWL(0 0 10u 0 11u -0.8m 110u -0.8m 111u 0.8m 210u 0.8m 211u 0)
+Rstim e ret 10Meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1u 10.01m 0 2u
+let residue = v(el) - v(ret)
+wrdata gap.dat v(en) residue v(vddl) v(e)
+.endc
+.end

@@ -128,6 +128,7 @@ pip, and `make test` draws the core before it signs off.
 They need these tools, which no package registry serves:
 
 - ngspice 45 on PATH,
+- OpenVAF on PATH (`openvaf`), which compiles the Verilog-A model,
 - the sky130A PDK under `$PDK_ROOT`,
 - `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
@@ -138,6 +139,14 @@ only after a complete run. `make tables` rebuilds the gm/ID tables (about 30 s),
 crossings` runs each block's shortest bench at the four crossings of the ranges and writes
 `doc/crossings.rst` (a few minutes), and `make layout-plot` redraws the layout picture.
 
+The runs too long for CI are make targets that write their records into `doc/records/`, with the
+command and the date, failures included: `make mc` runs the window bench on 300 fixed-seed
+mismatch samples at each corner (about two hours on 8 cores), and `make longrun` fits the model
+at each corner and runs it for 100,000 cycles and for a monophasic train (about half an hour).
+`make datasheet` writes `doc/datasheet.rst` and its plots from the last `make signoff`, and
+`make model` compiles `model/padbalancer.va` into `build/model/padbalancer.osdi` for use in
+other benches (`pre_osdi` in ngspice, then an `N` instance of model `padbalancer`).
+
 While designing, one bench at one corner runs with
 `signoff sim signoff/padbalancer.toml BENCH --corner tt`.
 
@@ -147,8 +156,10 @@ While designing, one bench at one corner runs with
 |---|---|
 | `cells/` | one block a file, `padbalancer.spice` on top |
 | `layout/` | `pb_core.py`, the core's layout script, and `plot.py` for its picture |
-| `benches/` | ngspice testbenches, `measure.py` (their figures), `cycle.py` |
+| `benches/` | ngspice testbenches, `measure.py` (their figures), the model's bench `model_bench.py`, `cycle.py` |
 | `sizing/` | gm/ID sweeps, the Python that builds the tables, the tables and plots |
 | `signoff/` | the two sign-off configurations, the locked limits copy, `pending` |
 | `tests/` | pytest, with the inputs it uses in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes, the crossings report and `results_table.py` |
+| `model/` | the Verilog-A model and its fit |
+| `records/` | the scripts of the records too long for CI |
+| `doc/` | the datasheet and its generator, the design review table, the design notes, the crossings report, the records and `results_table.py` |
