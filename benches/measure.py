@@ -172,25 +172,26 @@ def supply(folder, name, scale, unit):
 def wake(folder):
     """Wake-up time and the charge that each enable edge puts into the electrode.
 
-    Wake-up counts from EN rising to the later of ENG rising and VO settling for good within
-    10 mV of its value just before EN falls, so a macro whose release never comes fails.
-    Charge is the macro's current into E integrated across each edge, less the leakage that
-    the settled macro shows over the same length of time. The pin current is used rather
-    than Cdl because the stimulator's last edge overlaps EN rising. The peak of that current in
-    the 100 us after EN rises is printed too.
+    Wake-up counts from EN rising to the later of PASS rising (the drivers' release) and VO
+    settling for good within 10 mV of its value just before EN falls, so a macro whose release
+    never comes fails. ENG opens the clamp earlier, and VO may settle before PASS. Charge is
+    the macro's current into E integrated across each edge, less the leakage that the settled
+    macro shows over the same length of time. The pin current is used rather than Cdl because
+    the stimulator's last edge overlaps EN rising. The peak of that current in the 100 us
+    after EN rises is printed too.
     """
     table = read_table(os.path.join(folder, "wake.dat"),
-                       ["time", "v(en)", "eng", "vo", "imacro", "v(vddl)", "v(vdd)"])
+                       ["time", "v(en)", "pass", "vo", "imacro", "v(vddl)", "v(vdd)"])
     t = table["time"]
     half = 0.5 * table["v(vddl)"][0]
     t_on = crossing(t, table["v(en)"], half, rising=True)
     t_off = crossing(t, table["v(en)"], half, rising=False, after=t_on)
-    t_eng = crossing(t, table["eng"], 0.5 * table["v(vdd)"][0], rising=True, after=t_on)
-    if t_eng > t_off:
-        raise MeasureError("ENG did not rise while EN was high")
+    t_pass = crossing(t, table["pass"], 0.5 * table["v(vdd)"][0], rising=True, after=t_on)
+    if t_pass > t_off:
+        raise MeasureError("PASS did not rise while EN was high")
     final = value_at(t, table["vo"], t_off - 1e-6)
     settled = last_outside(t, table["vo"], final, WAKE_BAND, t_on, t_off - 1e-6)
-    wake_time = max(settled, t_eng) - t_on
+    wake_time = max(settled, t_pass) - t_on
 
     span = 100e-6
     if t_off - t_on < 3 * span or t[-1] - t_off < span:
@@ -210,19 +211,20 @@ def wake(folder):
 def vdd_on(folder):
     """Charge into the electrode while VDD comes up with EN already high.
 
-    The macro's pin current is integrated from the start of the ramp to 100 us after ENG
-    rises, less the settled leakage over the same time. A macro whose ENG never rises fails.
+    The macro's pin current is integrated from the start of the ramp to 100 us after PASS
+    rises (the drivers' release), less the settled leakage over the same time. A macro whose
+    PASS never rises fails.
     """
-    table = read_table(os.path.join(folder, "vdd_on.dat"), ["time", "eng", "imacro", "v(vdd)"])
+    table = read_table(os.path.join(folder, "vdd_on.dat"), ["time", "pass", "imacro", "v(vdd)"])
     t = table["time"]
-    t_eng = crossing(t, table["eng"], 0.5 * table["v(vdd)"][-1], rising=True)
-    stop = t_eng + 100e-6
+    t_pass = crossing(t, table["pass"], 0.5 * table["v(vdd)"][-1], rising=True)
+    stop = t_pass + 100e-6
     if t[-1] - stop < 50e-6:
-        raise MeasureError("the run ends too soon after ENG")
+        raise MeasureError("the run ends too soon after PASS")
     current = table["imacro"]
     leakage = mean_over(t, current, t[-1] - 50e-6, t[-1])
     charge = integral(t, current, t[0], stop) - leakage * (stop - t[0])
-    return {"q_nc": charge * 1e9, "t_eng_us": t_eng * 1e6}
+    return {"q_nc": charge * 1e9, "t_pass_us": t_pass * 1e6}
 
 
 def integral(t, v, start, stop):

@@ -21,8 +21,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.1u 250u 0 0.5u
-let eng = v(xdut.eng)
+let pass = v(xdut.pass)
 let imacro = i(Vsense)
-wrdata vdd_on.dat eng imacro v(vdd)
+wrdata vdd_on.dat pass imacro v(vdd)
 .endc
 .end

@@ -24,9 +24,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.1u 870u 0 0.5u
-let eng = v(xdut.eng)
+let pass = v(xdut.pass)
 let vo = v(xdut.vo)
 let imacro = i(Vsense)
-wrdata wake.dat v(en) eng vo imacro v(vddl) v(vdd)
+wrdata wake.dat v(en) pass vo imacro v(vddl) v(vdd)
 .endc
 .end

@@ -1,7 +1,7 @@
 * pb_rel: release timer and break-before-make gate control for the core
 .subckt pb_rel VDD VSS EN5 IB ENG ENGB PASS PASSB PARK PARKB
 
-* release delay: IB pulls ct down from VDD, ENG rises when ct crosses the inverter threshold
+* release delay: IB pulls ct down from VDD, REL rises when ct crosses the inverter threshold
 * The bias start-up sends some 20 uA down IB for about a microsecond, which would empty CT at
 * once and release the gates before the OTA is biased. RF and CFI filter the mirror's gate so
 * the delay counts the settled current.
@@ -21,44 +21,65 @@ XCFI ibf VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 m=1
 * half the diode
 XMD ct ibf VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR ct EN5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.6 pF, ENG about 20 us after the bias at tt
+* 0.6 pF, REL about 20 us after the bias at tt
 * CT is returned to VDD, not VSS, so ct rises with the supply and a power-up with EN
 * already high waits for the bias like a wake.
 XCT ct VDD sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 m=1
 
-* threshold and ENG
+* late threshold, REL
 * long first inverter limits crowbar current on the slow ramp
 XI1P ctb ct VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XI1N ctb ct VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XI2P ENGB ctb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI2N ENGB ctb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI3P ENG ENGB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI3N ENG ENGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2P relb ctb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2N relb ctb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3P rel relb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3N rel relb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* early threshold, opens the clamp
+* Skewed towards the pfet, so it trips near 0.57 VDD while REL waits for about 0.4 VDD, and VO
+* settles on the amplifier's offset for 4 to 7 us with the drivers still parked. It must not
+* trip any sooner. VREF rings from its own wake for about 12 us at ff_hot, and a clamp opened
+* into that rails the amplifier, which then hands the rail to the drivers at PASS.
+* long devices limit the crowbar current on the ramp
+XE1P early ct VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XE1N early ct VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XE2P earlyb early VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XE2N earlyb early VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ENG = early or PASS
+* Going to sleep ct rises through both thresholds within nanoseconds, so ENG also waits for PASS
+* to fall. The clamp then never closes while a pass switch still conducts.
+XGE1 ENG earlyb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGE2 ENG PASSB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGE3 ENG earlyb nande VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGE4 nande PASSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGE5 ENGB ENG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGE6 ENGB ENG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * break before make
-* ENG opens the amplifier's clamp and lifts the park at once, and the pass switches follow
-* ENGD about 0.3 us later, so the parked gates' charge lands on VO with the summing node
-* already free. Going to sleep the pass switches open first and the park follows ENGD.
+* REL lifts the park at once and the pass switches follow RELD about 0.3 us later, so the parked
+* gates' charge lands on VO, which the amplifier already drives. Going to sleep the pass switches
+* open first and the park follows RELD.
 * slow inverter into 50 fF sets the delay
-XD1P engdb ENG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD1N engdb ENG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCD engdb VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
-XD2P engd engdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD2N engd engdb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1P reldb rel VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD1N reldb rel VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCD reldb VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XD2P reld reldb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2N reld reldb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PASSB = NAND(ENG, ENGD)
-XGA1 PASSB ENG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGA2 PASSB engd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGA3 PASSB ENG nand VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGA4 nand engd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PASSB = NAND(REL, RELD)
+XGA1 PASSB rel VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGA2 PASSB reld VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGA3 PASSB rel nand VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGA4 nand reld VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGA5 PASS PASSB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGA6 PASS PASSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PARK = NOR(ENG, ENGD)
-XGO1 nor ENG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGO2 PARK engd nor VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGO3 PARK ENG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGO4 PARK engd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PARK = NOR(REL, RELD)
+XGO1 nor rel VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGO2 PARK reld nor VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGO3 PARK rel VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGO4 PARK reld VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGO5 PARKB PARK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGO6 PARKB PARK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

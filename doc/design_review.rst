@@ -72,8 +72,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        inside the wake budget.
      - C
      - Rather than trimming the gates' capacitances, the release is break-before-make. ENG opens
-       the clamp and lifts the park, and the pass switches close about 0.3 us later, so the
-       gates' charge lands on the OTA's output and not on the summing node (see the driver's
+       the clamp first, REL lifts the park, and the pass switches close about 0.3 us later, so
+       the gates' charge lands on the OTA's output and not on the summing node (see the driver's
        design notes).
      - ``wake`` at every corner (rows wake, charge_on, charge_off).
    * - 7
@@ -118,8 +118,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        off.
      - A
      - ``startup`` compares the branch current with an EN-high operating point solved apart, and
-       fails below a fixed floor. ``wake`` fails when ENG never rises and counts no settling
-       before ENG.
+       fails below a fixed floor. ``wake`` fails when PASS never rises and counts no settling
+       before PASS.
      - ``startup`` and ``wake``, and the tests of their measurements in
        ``tests/test_measure.py``.
    * - 10
@@ -197,6 +197,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        50 mV per millivolt of offset, at about 10 kHz of closed-loop bandwidth at ss_cold, and 8
        of 10 mismatch samples at ss_cold woke in 54 to 78 us.
      - B
-     - None yet. The clamp must open well before the gates are released, or the amplifier must
-       settle faster with the drivers off; both change the core. On the pending list.
+     - The feedback array is drawn in blocks, so Ra no longer couples into R1 and Rb, and the
+       clamp opens on an earlier threshold of the release timer (see the pb_core and pb_rel
+       design notes). Five of ten samples at ss_cold still wake in 52 to 58 us. On the pending
+       list.
      - Project row ``wake_mc`` (10 samples at ss_cold), pending.

@@ -387,7 +387,7 @@ def mim(cell, x, y, side):
     return capm
 
 
-# feedback network: R1, Ra, Rb, Rc as one interleaved res_high_po array, C1 and CF as MIM units
+# feedback network: R1, Ra, Rb, Rc as one res_high_po array in blocks, C1 and CF as MIM units
 
 RES_LENGTH = 100.0   # every network segment
 C1_UNITS = 32
@@ -404,14 +404,16 @@ CAP_PITCH = 5.8
 CAP_COLUMNS = 4
 CF_SLOT = (0, 1)
 
-# Left half of the array, one letter a segment (1 = R1, a = Ra, b = Rb, c = Rc). The right half
-# is its mirror image with Ra and Rb exchanged, and one dummy sits between the halves. R1 and Rc
-# are then symmetric about the centre, and this half was chosen so that Ra and Rb also have
-# their centroid exactly there. The first four letters keep VOF's segment two columns away
-# from INN's.
+# Left half of the array, one letter a segment (1 = R1, a = Ra, b = Rb, c = Rc, d = dummy). The
+# right half is its mirror image with Ra and Rb exchanged, and one dummy sits between the halves.
+# R1 and Rc are then symmetric about the centre, and the block sizes put the centroid of Ra and Rb
+# exactly there and give R1 the same second moment as Ra and Rb (within 0.2 %).
+# Ra swings with VO and its side walls couple straight into R1 and Rb, whose far ends sit on the
+# summing node. Every Ra block therefore has only Ra, Rc or dummies beside it, and since a block of
+# the left half becomes the other arm in the right half, Rb blocks are fenced the same way.
 HALF_PATTERN = (
-    "a1ab1baba1bab1abab1ab1abcab1ab1abab1ab1abab1ab1baba1ba"
-    "1baba1ba1baba1ba1baba1cba1baba1ba1baba1ba1bab1ab"
+    "aaaaaaaaaaad1111111dbbbbbbbbbbbbbbbbbbbbbbbbbbd1111111111111c"
+    "aaaaaaaaaaaaaaaaaaaaaaaaaaaaacbbbbbbbbbd11111"
 )
 END_DUMMIES = 2
 
@@ -427,10 +429,10 @@ def resistor_chains(pattern):
     units = {letter: [i for i, ch in enumerate(pattern) if ch == letter] for letter in "1abc"}
     r1, ra, rb, rc = units["1"], units["a"], units["b"], units["c"]
 
-    # R1 leaves E at the right along every other unit and comes back along the rest to INN
-    r1_chain = r1[-2::-2] + r1[1::2]
-    # Ra in three lanes: from VOF at the right, back, and out again to the tee at the left
-    ra_chain = ra[-1::-3] + ra[0::3] + ra[-2::-3]
+    # Each arm runs through its columns in order, so neighbours within a block differ by one
+    # unit's drop. Ra starts from VOF at the right, R1 and Rb end on INN at the right.
+    r1_chain = r1
+    ra_chain = ra[::-1]
 
     # (node prefix, columns in series order, side of the first terminal)
     return {
@@ -488,6 +490,19 @@ def assign_tracks(spans, fixed):
     return tracks
 
 
+def outside_bridges(spans, fixed):
+    # Ra's links from one block to the next run on tracks outside every other link. A track
+    # nearer the heads is crossed by the stubs of the nets beyond it, and each crossing couples
+    # about 0.2 fF of R1 or Rb into Ra.
+    bridges = {net: span for net, span in spans.items()
+               if net.startswith("ra_") and span[1] - span[0] > 2 * RES_PITCH}
+    tracks = assign_tracks({net: span for net, span in spans.items() if net not in bridges}, fixed)
+    first = max(tracks.values()) + 1
+    for net, track in assign_tracks(bridges, {}).items():
+        tracks[net] = first + track
+    return tracks
+
+
 def layout_plan():
     pattern = array_pattern()
     nets = head_nets(pattern)
@@ -505,7 +520,7 @@ def layout_plan():
     bottom_spans = {net: (columns[min(c)], columns[max(c)]) for net, c in nets["bottom"].items()}
     bottom_spans["INN"] = (columns[min(nets["bottom"]["INN"])], x_inn)
     links = {net: span for net, span in bottom_spans.items() if net not in ("E", "VOF")}
-    bottom_tracks = assign_tracks(links, {"INN": 0})
+    bottom_tracks = outside_bridges(links, {"INN": 0})
     outer = max(bottom_tracks.values()) + 1
     bottom_tracks["VOF"] = outer
     bottom_tracks["E"] = outer + 1
@@ -514,7 +529,7 @@ def layout_plan():
 
     top_spans = {net: (columns[min(c)], columns[max(c)]) for net, c in nets["top"].items()
                  if net != "VREF"}
-    top_tracks = assign_tracks(top_spans, {})
+    top_tracks = outside_bridges(top_spans, {})
 
     n_bottom = max(bottom_tracks.values()) + 1
     n_top = max(top_tracks.values()) + 1
@@ -1155,8 +1170,9 @@ def draw_driver(cell, x0, y0):
 # core: the three regions placed and joined by straight wires
 
 NETWORK_AT = (0.0, 0.0)
-OTA_AT = (212.0, 19.2)
-DRIVER_AT = (225.0, -16.0)
+# The OTA's inn pad must sit level with the network's INN port, which follows the track count.
+OTA_AT = (219.0, 17.7)
+DRIVER_AT = (232.0, -16.0)
 
 
 def draw_core(cell):
@@ -1170,14 +1186,15 @@ def draw_core(cell):
     # summing node: network to OTA on met3, down to the clamp on met4
     inn = net["INN"]
     y = centre(amp["inn"])[1]
+    x_drop = OTA_AT[0] - 3.2
     rect(cell, "met3", (inn[0], y - 0.6, amp["inn"][2], y + 0.6))
     via(cell, amp["inn"][0], amp["inn"][1], "met2", "met3", 1.2, 1.2)
-    via(cell, 208.8, y - 0.6, "met3", "met4", 1.2, 1.2)
+    via(cell, x_drop, y - 0.6, "met3", "met4", 1.2, 1.2)
     clamp = drv["inn"]
     yc = centre(clamp)[1]
-    rect(cell, "met4", (208.8, yc - 0.6, 210.0, y + 0.6))
-    via(cell, 208.8, yc - 0.6, "met3", "met4", 1.2, 1.2)
-    rect(cell, "met3", (208.8, clamp[1], clamp[2], clamp[3]))
+    rect(cell, "met4", (x_drop, yc - 0.6, x_drop + 1.2, y + 0.6))
+    via(cell, x_drop, yc - 0.6, "met3", "met4", 1.2, 1.2)
+    rect(cell, "met3", (x_drop, clamp[1], clamp[2], clamp[3]))
     via(cell, clamp[0], clamp[1], "met2", "met3", clamp[2] - clamp[0], clamp[3] - clamp[1])
 
     # VOF: network head down, met2 along to the driver's pad
@@ -1201,10 +1218,11 @@ def draw_core(cell):
     vref = net["VREF"]
     pad = amp["VREF"]
     top = vref[3] + 2.5
+    x_riser = OTA_AT[0] - 5.5
     rect(cell, "met2", (vref[0], vref[1], vref[2], top))
-    vref_wire = rect(cell, "met2", (vref[0], top - 1.2, 207.7, top))
-    rect(cell, "met2", (206.5, pad[1], 207.7, top))
-    rect(cell, "met2", (206.5, pad[1], pad[2], pad[3]))
+    vref_wire = rect(cell, "met2", (vref[0], top - 1.2, x_riser + 1.2, top))
+    rect(cell, "met2", (x_riser, pad[1], x_riser + 1.2, top))
+    rect(cell, "met2", (x_riser, pad[1], pad[2], pad[3]))
 
     # supplies
     rail = drv["VDD"]
@@ -1219,7 +1237,7 @@ def draw_core(cell):
     rect(cell, "met1", (1.0, bus_y - 2.0, 3.0, net["VSS"][3]))
     via(cell, 1.0, bus_y - 2.0, "met1", "met2", 2.0, 2.0)
     rail = drv["VSS"]
-    rect(cell, "met2", (230.0, bus_y - 2.0, 232.0, rail[3]))
+    rect(cell, "met2", (DRIVER_AT[0] + 5.0, bus_y - 2.0, DRIVER_AT[0] + 7.0, rail[3]))
     rail = amp["VSS"]
     rect(cell, "met1", (rail[2] - 3.0, bus_y - 2.0, rail[2] - 1.0, rail[3]))
     via(cell, rail[2] - 3.0, bus_y - 2.0, "met1", "met2", 2.0, 2.0)

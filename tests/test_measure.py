@@ -164,17 +164,17 @@ def test_leak_sign_kept(tmp_path):
 
 # wake
 
-def wake_table(path, t_eng, tau, q_on=0.0, q_off=0.0, eng_rises=True, leakage=0.0):
+def wake_table(path, t_pass, tau, q_on=0.0, q_off=0.0, pass_rises=True, leakage=0.0):
     t = np.linspace(0, 870e-6, 87001)
     t_on, t_off = 220e-6, 720e-6
     en = np.where((t >= t_on) & (t < t_off), 1.8, 0.0)
-    eng = np.where((t >= t_eng) & (t < t_off) & eng_rises, 5.0, 0.0)
+    release = np.where((t >= t_pass) & (t < t_off) & pass_rises, 5.0, 0.0)
     vo = np.where(t < t_on, 2.5, 2.5 + 0.2 * np.exp(-(t - t_on) / tau))
     # each edge's charge as a 2 us square pulse of current, on a constant leakage
     imacro = np.full_like(t, leakage)
     imacro += np.where((t >= t_on + 1.005e-6) & (t < t_on + 3.005e-6), q_on / 2e-6, 0.0)
     imacro += np.where((t >= t_off + 1.005e-6) & (t < t_off + 3.005e-6), q_off / 2e-6, 0.0)
-    write_table(path, {"time": t, "v(en)": en, "eng": eng, "vo": vo, "imacro": imacro,
+    write_table(path, {"time": t, "v(en)": en, "pass": release, "vo": vo, "imacro": imacro,
                        "v(vddl)": np.full_like(t, 1.8), "v(vdd)": np.full_like(t, 5.0)})
 
 
@@ -191,7 +191,7 @@ def test_wake_counts_from_release(tmp_path):
 
 
 def test_wake_without_release_fails(tmp_path):
-    wake_table(tmp_path / "wake.dat", 260e-6, 1e-6, eng_rises=False)
+    wake_table(tmp_path / "wake.dat", 260e-6, 1e-6, pass_rises=False)
     with pytest.raises(measure.MeasureError):
         measure.wake(str(tmp_path))
 
@@ -212,13 +212,13 @@ def test_wake_peak_current_sign_free(tmp_path):
 
 # power-up with EN high
 
-def vdd_on_table(path, t_eng, charge, leakage=1e-9):
+def vdd_on_table(path, t_pass, charge, leakage=1e-9):
     t = np.linspace(0, 250e-6, 25001)
     vdd = np.interp(t, [0, 10e-6, 20e-6, 250e-6], [0, 0, 5.0, 5.0])
-    eng = np.where(t >= t_eng, vdd, 0.0)
+    release = np.where(t >= t_pass, vdd, 0.0)
     imacro = np.full_like(t, leakage)
     imacro += np.where((t >= 15e-6) & (t < 17e-6), charge / 2e-6, 0.0)
-    write_table(path, {"time": t, "eng": eng, "imacro": imacro, "v(vdd)": vdd})
+    write_table(path, {"time": t, "pass": release, "imacro": imacro, "v(vdd)": vdd})
 
 
 @pytest.mark.parametrize("charge", [2.67e-9, -0.4e-9])
@@ -226,7 +226,7 @@ def test_vdd_on_charge_known(tmp_path, charge):
     vdd_on_table(tmp_path / "vdd_on.dat", 40e-6, charge)
     figures = measure.vdd_on(str(tmp_path))
     assert figures["q_nc"] == pytest.approx(charge * 1e9, abs=1e-3)
-    assert figures["t_eng_us"] == pytest.approx(40.0, abs=0.02)
+    assert figures["t_pass_us"] == pytest.approx(40.0, abs=0.02)
 
 
 def test_vdd_on_without_release_fails(tmp_path):

@@ -98,3 +98,95 @@ takes several tens of microseconds to come within 10 mV. Ten mismatch samples at
 ss_cold --samples 10``, extracted core). The project row ``wake_mc`` keeps this in CI and is on
 the pending list. The release sequence (opening the clamp well before the gates are released)
 or a faster amplifier must change, and both touch the core.
+
+Side-wall coupling in the feedback array
+----------------------------------------
+
+The network's res_high_po segments sit 0.85 um apart, so neighbouring bodies couple through their
+side walls. The first array interleaved the arms nearly letter by letter, and in its extraction Ra
+coupled 69.5 fF into R1 and 89.7 fF into Rb. Ra carries VO's swing, while R1 and Rb end on the
+summing node, so this coupling feeds current into the summing node that C1 and CF do not balance.
+With the drivers parked it put a pole-zero pair near 8 kHz into the response from the amplifier's
+offset to VO, and about 40 % of VO's step after the clamp opened settled with close to 19 us at
+ss_cold.
+
+The array is now drawn in blocks. Read from the left edge to the centre, its left half is 11 Ra,
+a dummy, 7 R1, a dummy, 26 Rb, a dummy, 13 R1, one Rc, 29 Ra, one Rc, 9 Rb, a dummy and 5 R1.
+The right half mirrors it with Ra and Rb exchanged, so a left Rb block is an Ra block on the right
+and is fenced with dummies in the same way. Every Ra segment therefore has only Ra, Rc or dummy
+neighbours, and R1 never touches Rb either. The block sizes keep the centroids of all four arms
+at the centre and give R1 the same second moment about it as Ra and Rb (within 0.2 %), so a
+linear gradient cancels in the gain and a quadratic one nearly does. Each arm runs through its
+columns in order, so two neighbours in a block differ by one unit's drop. The dummies are shorted
+to VSS like the end dummies, and LVS ignores them, so the schematic is unchanged.
+
+The links from one Ra block to the next cross other arms' columns. They run on head tracks
+outside all other links, because a track near the heads is crossed by the stubs of every net
+beyond it, at about 0.2 fF a crossing. Before that change the blocks still left 11.4 fF from Ra
+into R1 and 6.4 fF into Rb.
+
+.. list-table:: Couplings between arms in the extraction (``signoff run signoff/pb_core.toml``, arms traced through the resistor chain)
+   :header-rows: 1
+
+   * - Arms
+     - Interleaved
+     - Blocks
+   * - Ra and R1
+     - 69.5 fF
+     - 5.9 fF
+   * - Ra and Rb
+     - 89.7 fF
+     - 4.4 fF
+   * - R1 and Rb
+     - 49.0 fF
+     - 14.2 fF
+
+The coupling from Rb into R1 hardly matters. Both arms end on the summing node, and their far
+ends (E and the tee) barely move while the drivers are parked, so little current flows through
+it. Taking it out of the old extraction left the offset response unchanged.
+
+.. list-table:: Gain from the amplifier's offset to VO, parked core at ss_cold, 1 V in series with the input pair's VREF gates
+   :header-rows: 1
+
+   * - Core
+     - 1 Hz
+     - 5 kHz
+     - 10 kHz
+     - 20 kHz
+     - 50 kHz
+   * - schematic
+     - 50.9
+     - 50.4
+     - 49.1
+     - 44.7
+     - 29.5
+   * - interleaved array, extracted
+     - 50.9
+     - 46.0
+     - 37.9
+     - 28.3
+     - 20.7
+   * - blocks, extracted
+     - 50.9
+     - 49.9
+     - 47.6
+     - 41.7
+     - 27.2
+
+In a 1 mV offset step on the same bench 16 % of VO's step is left after 10 us and 4 % after
+20 us, against 11 % and 1 % on the schematic and 37 % and 21 % with the interleaved array.
+
+The blocks cost eight more dummies, 217 columns in all. The OTA and the driver moved 7 um to the
+right and the core is 294 by 154 um, 45,247 um2 (area figure of ``signoff run
+signoff/pb_core.toml``). The core's loop keeps 68.5, 70.7 and 66.4 deg at tt, ss_cold and ff_hot
+(core_pm, same run).
+
+Ten mismatch samples at ss_cold now wake in 34.9 to 58.4 us, five of them over 50 us, with the
+clamp opened ahead of the drivers (see the pb_rel design notes) and IBAMP unchanged
+(``signoff sim signoff/padbalancer.toml wake --corner ss_cold``, extracted core). The schematic
+core reads 35.2 to 52.0 us with two over 50 us on the same command with ``--schematic``, so the
+array is no longer what holds the row. In the slowest samples VO has to move 100 to 180 mV after
+the clamp opens at about 29 us, and it still needs close to 30 us for that. With IBAMP doubled
+(same command, before the Ra links moved outside) the worst sample went only from 59.3 to
+53.4 us and three samples stayed over 50 us, so the remaining settling is not set by the
+amplifier's speed alone.

@@ -45,3 +45,45 @@ reads 37.3 us there, with the extracted core (``doc/crossings.rst``), the slowes
 nominal runs (ss_cold at 4.5 V reads 34.6 us). The timer has to pull ct from VDD down to the
 inverter's threshold, near VDD/2, with a current that hardly depends on the supply, so its delay
 grows with VDD.
+
+Clamp opened ahead of the drivers
+---------------------------------
+
+The timer now has two thresholds on ct. A second inverter, skewed towards its pfet (XE1P W=2 L=4
+against XE1N W=0.5 L=8), trips near 0.57 VDD and raises ENG, which opens the amplifier's clamp.
+The old chain trips near 0.4 VDD and raises REL, which lifts the park, and the pass switches
+follow on RELD about 0.3 us later, as they followed ENG before. VO can then settle on the
+amplifier's offset while the drivers are still parked. Going to sleep, ct rises through both
+thresholds within nanoseconds, so ENG is taken as early or PASS and the clamp closes only after
+the pass switches have opened. The ``wake`` and ``vdd_on`` benches take PASS rising as the
+release.
+
+.. list-table:: Nominal sample, extracted core (``signoff sim signoff/padbalancer.toml wake``)
+   :header-rows: 1
+
+   * - Corner
+     - ENG after EN
+     - PASS after EN
+     - Wake-up
+   * - tt
+     -
+     - 26.2 us
+     - 26.3 us
+   * - ss_cold
+     - 28.9 us
+     - 35.5 us
+     - 35.6 us
+   * - ff_hot
+     -
+     - 17.3 us
+     - 23.4 us
+
+ENG was probed at ss_cold only, on a rerun of the bench's deck. The threshold cannot sit much
+nearer VDD. VREF comes out of sleep wherever the electrode left the network (3.8 V at ss_cold in
+the bench), slews down, undershoots to about 1.0 V and is within 0.2 mV only about 20 us after
+EN at ss_cold. The timer runs about twice as fast at ff_hot as at ss_cold (PASS above), and a
+clamp opened into a ringing VREF rails the amplifier, which then hands the rail to the drivers
+at PASS. An earlier threshold at ss_cold therefore needs a faster VREF wake at ff_hot first.
+
+At ff_hot the clamp now opens before VO has settled on its offset, and VO then takes about 6 us
+after PASS to come within 10 mV, so the nominal ff_hot wake-up went from 16.7 to 23.4 us.

@@ -41,7 +41,7 @@ sign-off bench simulates that core as extracted from its layout.
 | `pb_ls` | level shifter from VDDL to VDD, asleep by default |
 | `pb_bias` | beta-multiplier bias with start-up, three 250 nA outputs |
 | `pb_vref` | switched 10 MOhm divider and a unity-gain `pb_ota` buffer for VREF |
-| `pb_rel` | release timer: ENG about 25 us after the bias, then pass and park controls, break before make |
+| `pb_rel` | release timer: ENG opens the clamp, then PASS releases the drivers about 26 us after EN at tt, break before make |
 | `pb_core` | amplifier of gain 31 with its T-network and wake clamp, class-B drivers on E, drawn |
 
 ## Results
@@ -99,12 +99,13 @@ meet mismatch, short of the 10 mV the design aims at (same notes).
 ## Layout
 
 The core is drawn flat by one gdstk script (`make layout` writes `build/gds/pb_core.gds`). Its
-area is 44,600 um2 (the LVS area figure of the sign-off run below), 287 by 156 um. The feedback
-network is one array of 204 identical res_high_po segments of 100 um, interleaved so that R1,
-Ra, Rb and Rc share one centroid, with dummies at both ends and C1 and CF as 33 units of one MIM
-square beside it. The OTA's input pair is a common centroid of four fingers a side (ABBA over
-BAAB) with dummies, and MN and MP are one array each, symmetric about the E strips.
-`signoff run signoff/pb_core.toml` checks DRC in both decks, LVS and the core's own loop.
+area is 45,247 um2 (the LVS area figure of `signoff run signoff/pb_core.toml`), 294 by 154 um.
+The feedback network is one array of 204 identical res_high_po segments of 100 um in blocks that
+share one centroid, with dummies at both ends and between Ra and the other arms, and C1 and CF
+as 33 units of one MIM square beside it. The OTA's input pair is a common centroid of four
+fingers a side (ABBA over BAAB) with dummies, and MN and MP are one array each, symmetric about
+the E strips. `signoff run signoff/pb_core.toml` checks DRC in both decks, LVS and the core's
+own loop.
 
 ![pb_core layout](doc/pb_core_layout.png)
 
