@@ -58,8 +58,8 @@ XGE6 ENGB ENG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=
 
 * break before make
 * REL lifts the park at once and the pass switches follow RELD about 0.3 us later, so the parked
-* gates' charge lands on VO, which the amplifier already drives. Going to sleep the pass switches
-* open first and the park follows RELD.
+* gates' charge lands on VOF, which is joined to VO at the top and already driven. Going to sleep
+* the pass switches open first and the park follows RELD.
 * slow inverter into 50 fF sets the delay
 XD1P reldb rel VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD1N reldb rel VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -32,6 +32,8 @@ BLOCKS = ("pb_ls", "pb_bias", "pb_vref", "pb_ota", "pb_rel")
 # layout of an undrawn block: the devices' own area times this, for spacing, wells and wiring
 AREA_FACTOR = 3.0
 PLOT_SIZE = (5.0, 3.0)
+# from EN rising to the next pulse, 10 ms period
+GAP_MS = 9.79
 PLOT_DPI = 100
 
 
@@ -183,12 +185,12 @@ def plot_cycle(folder):
 
 def plot_wake(folder):
     table = measure.read_table(os.path.join(folder, "spec", "wake", "tt", "wake.dat"),
-                               ["time", "v(en)", "eng", "vo", "imacro"])
+                               ["time", "v(en)", "pass", "vo", "imacro"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 3.6), sharex=True)
     t = table["time"] * 1e6
     top.plot(t, table["vo"], label="VO")
     top.plot(t, table["v(en)"], label="EN")
-    top.plot(t, table["eng"], label="ENG", linewidth=0.8)
+    top.plot(t, table["pass"], label="PASS", linewidth=0.8)
     top.set_ylabel("V")
     top.legend(fontsize=7, loc="upper right")
     bottom.plot(t, table["imacro"] * 1e6)
@@ -377,6 +379,8 @@ def main():
         "",
     ])
     add(characteristics(rows, values, verdicts))
+    add(["", "The window over 300 fixed-seed mismatch samples at each corner (``make mc``) is "
+         "recorded in ``doc/records/window_mc.rst``."])
     add([
         "",
         "Area",
@@ -411,9 +415,10 @@ def main():
         "",
         f".. image:: {plots[1]}",
         "",
-        "Wake-up at tt (``wake`` bench): a balanced pulse asleep, EN rises at 220 us, the release",
-        "(ENG) follows, and EN falls again at 720 us. The macro's current into the electrode shows",
-        "short spikes at the edges, whose charge the rows charge_on and charge_off hold.",
+        "Wake-up at tt (``wake`` bench): a balanced pulse asleep, EN rises at 220 us, the clamp",
+        "opens and VO settles, PASS releases the drivers, and EN falls again at 720 us. The",
+        "macro's current into the electrode shows short spikes at the edges, whose charge the rows",
+        "charge_on and charge_off hold.",
         "",
         f".. image:: {plots[2]}",
         "",
@@ -452,11 +457,17 @@ def main():
     toggle = values.get("settle_en_toggle", [])
     loss = values.get("vddl_loss", [])
     settle = values.get("settle", [])
+    nominal = next(settle for rs, cdl, settle in by_electrode if (rs, cdl) == ("2k", "2.2u"))
+    ratio = nominal / (si("2k") * si("2.2u") * 1e3)
+    largest = GAP_MS / ratio
+    fitting = [f"{si(rs) * si(cdl) * 1e3:.1f}" for rs, cdl, settle in by_electrode if settle <= GAP_MS]
     add([
         "",
-        "The settling must fit the 9.8 ms gap. With the specified electrode (4.4 ms) it takes about",
-        "5 ms from 200 mV, so an electrode with twice the time constant still fits, while one with",
-        "four times it does not finish within one gap and carries residue into the next pulse.",
+        f"The settling must fit the {GAP_MS} ms gap. With the specified electrode (4.4 ms) it takes "
+        f"{nominal:.2f} ms from 200 mV, {ratio:.2f} times Rs Cdl, so from 200 mV an electrode up to "
+        f"about {largest:.1f} ms of Rs Cdl settles within one gap (of the runs above, those of "
+        f"{', '.join(fitting)} ms). With a slower electrode a residue of 200 mV is still above "
+        "100 mV when the next pulse comes, and it takes more than one gap to come inside.",
         "",
         "EN toggling in the gap",
         "~~~~~~~~~~~~~~~~~~~~~",

@@ -64,13 +64,24 @@ def summary(residues):
     return worst, outside
 
 
-def write(results, failures, cycles, monophasic_cycles, command, started, finished):
+def tree_state():
+    """The commit the run is made on, marked when the design's files differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout", "model",
+                            "signoff", "records"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def write(results, failures, cycles, monophasic_cycles, command, started, finished, commit):
     lines = [
         "Long runs of the model",
         "======================",
         "",
         f"Written by ``records/longrun.py`` (``make longrun``, run as ``{command}``), started",
-        f"{started:%Y-%m-%d %H:%M} UTC and finished {finished:%H:%M} UTC. At each corner the model",
+        f"{started:%Y-%m-%d %H:%M} UTC on commit {commit} and finished {finished:%H:%M} UTC. At each",
+        "corner the model",
         "is first fitted by the sign-off's ``model`` bench (``signoff sim signoff/padbalancer.toml",
         "model --corner CORNER``), then run on the long-run deck ``benches/longrun.sp``. The residue",
         "is read at the end of every gap, that is at every multiple of the 10 ms period.",
@@ -134,6 +145,7 @@ def main():
         sys.stderr.write("longrun.py: the cycles must be whole blocks of 200\n")
         return 2
     started = datetime.datetime.now(datetime.timezone.utc)
+    commit = tree_state()
     results, failures = {}, {}
     with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
         jobs = {pool.submit(corner_run, corner, args.cycles, args.monophasic_cycles): corner
@@ -148,7 +160,7 @@ def main():
                 failures[corner] = re.sub(r"\s+", " ", f"{type(error).__name__}: {error}")
     finished = datetime.datetime.now(datetime.timezone.utc)
     print(write(results, failures, args.cycles, args.monophasic_cycles, command, started,
-                finished))
+                finished, commit))
     return 1 if failures else 0
 
 

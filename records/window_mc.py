@@ -44,16 +44,32 @@ def read_values():
     return values, nominal
 
 
-def write(samples, command, result, values, nominal, started, finished):
+def tree_state():
+    """The commit the run is made on, marked when the design's files differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout",
+                            "signoff", "records"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def write(samples, command, result, values, nominal, started, finished, commit):
     lines = [
         "Window over mismatch",
         "====================",
         "",
         f"Written by ``records/window_mc.py`` (``make mc``) from ``{command}``, started",
-        f"{started:%Y-%m-%d %H:%M} UTC and finished {finished:%H:%M} UTC. Each sample is the",
+        f"{started:%Y-%m-%d %H:%M} UTC on commit {commit} and finished {finished:%H:%M} UTC.",
+        "Each sample is the",
         "sign-off's ``window`` bench (the extracted core, every other block as its schematic) with",
         "the kit's mismatch at that corner's fixed seed. The edges are magnitudes in mV.",
         "",
+    ]
+    if result[0] is None:
+        lines += ["This record was written again from the same run's values with ``--reuse``, to "
+                  "name the commit it ran on.", ""]
+    lines += [
         ".. list-table::",
         "   :header-rows: 1",
         "",
@@ -97,8 +113,10 @@ def write(samples, command, result, values, nominal, started, finished):
             "Monte Carlo.",
             "",
         ]
-    lines += [f"``signoff sim`` exited with {result.returncode}; its last line was:", "",
-              "::", "", "   " + (result.stdout.strip().splitlines() or ["(none)"])[-1], ""]
+    ending = "its log ends with" if result[0] is None else \
+        f"``signoff sim`` exited with {result[0]}, and its last line was"
+    lines += [ending[0].upper() + ending[1:] + ":", "",
+              "::", "", "   " + (result[1].strip().splitlines() or ["(none)"])[-1], ""]
     path = os.path.join(ROOT, "doc", "records", "window_mc.rst")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
@@ -110,17 +128,34 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=300)
     parser.add_argument("-j", "--cores", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--reuse", metavar="COMMIT",
+                        help="write the record from the run already in build/records, made on "
+                             "COMMIT with these --samples and -j, without simulating again")
     args = parser.parse_args()
-    started = datetime.datetime.now(datetime.timezone.utc)
-    os.makedirs(os.path.dirname(os.path.join(ROOT, OUT)), exist_ok=True)
-    command, result = run(args.samples, args.cores)
-    finished = datetime.datetime.now(datetime.timezone.utc)
+    if args.reuse:
+        command = " ".join(["signoff", "sim", CONFIG, "window", "--samples", str(args.samples),
+                            "-j", str(args.cores), "--out", OUT])
+        stamp = os.path.getmtime
+        started = datetime.datetime.fromtimestamp(stamp(os.path.join(ROOT, OUT, "netlists")),
+                                                  datetime.timezone.utc)
+        finished = datetime.datetime.fromtimestamp(
+            stamp(os.path.join(ROOT, OUT, "spec", "values.csv")), datetime.timezone.utc)
+        with open(os.path.join(ROOT, OUT + ".log")) as handle:
+            result = (None, handle.read())
+        commit = args.reuse
+    else:
+        started = datetime.datetime.now(datetime.timezone.utc)
+        commit = tree_state()
+        os.makedirs(os.path.dirname(os.path.join(ROOT, OUT)), exist_ok=True)
+        command, completed = run(args.samples, args.cores)
+        result = (completed.returncode, completed.stdout)
+        finished = datetime.datetime.now(datetime.timezone.utc)
     try:
         values, nominal = read_values()
     except (OSError, KeyError, ValueError) as error:
         sys.stderr.write(f"window_mc.py: no values from the run: {error}\n")
         return 1
-    print(write(args.samples, command, result, values, nominal, started, finished))
+    print(write(args.samples, command, result, values, nominal, started, finished, commit))
     return 0 if any(values.values()) else 1
 
 

@@ -43,7 +43,7 @@ transistors, with the core extracted:
    * - parameters
      - from
    * - x0, s, I_spec, I_max of each driver
-     - the ``window`` bench's triangular sweep, each side's two passes combined
+     - a triangular sweep of V(E) over +-300 mV at 0.2 mV/us, each side's two passes combined
    * - A, tau_loop
      - a 10 mV step of x inside the window: the settled change of VO and its 63 % time
    * - idd_awake, idd_asleep, i_zero
@@ -60,13 +60,18 @@ Ramp lag in the window sweep
 
 The first fit took the law from the outward pass of the triangular sweep only, and the model's
 residue at the end of the gap came out 0.8 to 1.0 mV above the transistors' at every corner. On a
-ramp of 0.1 mV/us VO lags x by tau_loop (8.8 us at tt), so a pass sees the drivers about 0.9 mV
+ramp of 0.1 mV/us VO lags x by tau_loop (8.8 us at tt with the interleaved array the core then
+had), so a pass sees the drivers about 0.9 mV
 late, outward passes too little current and inward passes too much. A DC sweep of the same core
 gives 4.39 uA at x = 50 mV where the outward pass reads 2.34 uA and the inward one 8.26 uA, the
 geometric mean of the two. The fit now combines the two passes of each side by that mean
 (``fit.static_sweep``), which cancels the lag exactly where the law is exponential, and the
 difference at tt fell from 0.90 mV to 0.06 mV (``benches/model_bench.py`` run by hand on the tt
 header and extracted netlist of ``signoff sim signoff/padbalancer.toml model --corner tt``).
+The sweep then followed the window bench (+-150 mV at 0.1 mV/us). It now spans +-300 mV at twice
+the rate, because on the R1 fault's core (edges near 130 mV) the old span never reached 100 uA
+and the fit refused the sweep. The wider span costs a little accuracy in the law's limit, and the
+difference read 0.27 mV at tt on the same netlist.
 
 A DC sweep was tried for the fit as well. It reads the same edges as the window bench to
 0.01 mV, but under the ngspice compatibility mode that sign-off sets (``ngbehavior=hsa``) every
@@ -76,9 +81,54 @@ so the fit stays on the transient sweep.
 Agreement
 ---------
 
-Figures from ``signoff sim signoff/padbalancer.toml model`` at each corner, with the fit from the
-window's two passes, are in the datasheet and in the README's results table from the sign-off
-run. The long runs of 100,000 cycles and the monophasic run are in ``doc/records/longrun.rst``.
+The sign-off run of 2026-12-21 00:48 UTC on commit ee960a9 (``.ci/run`` in a clean clone) gave
+these figures from the ``model`` bench, with the core extracted. The residues are at the end of
+the 9.8 ms gap from +200 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors (mV)
+     - model (mV)
+     - err_mv
+     - longrun_mv
+     - edges of the fitted law (mV)
+     - gain
+     - tau_loop (us)
+     - t_wake (us)
+   * - tt
+     - 68.78
+     - 68.87
+     - 0.08
+     - 68.46
+     - 47.66, 42.63
+     - 30.64
+     - 5.0
+     - 26.3
+   * - ss_cold
+     - 69.93
+     - 69.94
+     - 0.01
+     - 69.53
+     - 49.17, 43.18
+     - 30.76
+     - 6.2
+     - 35.6
+   * - ff_hot
+     - 66.95
+     - 67.08
+     - 0.13
+     - 66.67
+     - 45.19, 41.36
+     - 30.43
+     - 3.8
+     - 23.4
+
+The largest residue of the 1000-cycle run is the end of the first gap, from +200 mV. After it the
+residue settles at the upper or lower edge, whichever the current block of cathodic amplitude
+pushes towards. The transistor runs take about 60 s at each corner and the 1000 cycles of the
+model 7 to 9 s. The 100,000-cycle runs and the monophasic run are in ``doc/records/longrun.rst``.
 
 The R1 fault
 ------------

@@ -190,3 +190,17 @@ the clamp opens at about 29 us, and it still needs close to 30 us for that. With
 (same command, before the Ra links moved outside) the worst sample went only from 59.3 to
 53.4 us and three samples stayed over 50 us, so the remaining settling is not set by the
 amplifier's speed alone.
+
+Window over 300 samples
+-----------------------
+
+``make mc`` ran the window bench on 300 fixed-seed mismatch samples at each corner
+(``doc/records/window_mc.rst``). Every edge has a sigma of 2.0 mV, against 4.7 mV for the
+IPCC-22V of the dissertation "Design and Implementation of Cause-Based and Consequence-Based
+Control Circuits for Active Charge Balancing in CMOS Integrated Neural Stimulator" (section
+6.2), and all 1800 edges lie between 36.0 and 54.8 mV. That run was made on the interleaved
+array, before the blocks above. The blocks moved the nominal edges by at most 0.01 mV at the
+three corners (``signoff sim signoff/padbalancer.toml window --corner tt,ss_cold,ff_hot
+--samples 0`` before and after, and the sign-off run on commit ee960a9), as they must, because
+the array's devices and values are unchanged and a DC sweep does not see the side-wall
+capacitance.

@@ -1,0 +1,453 @@
+padbalancer datasheet
+=====================
+
+.. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 00:48 UTC
+   on commit ee960a9 (``make signoff``: padbalancer verdict OPEN, pb_core verdict PASS). Do not edit it by hand.
+
+padbalancer is an inter-pulse charge control (IPCC) macro for an implantable neural
+stimulator in SKY130. After every biphasic pulse it pulls the voltage left on the
+electrode's double layer (the residue) back inside a safety window of about +-45 mV,
+with no reference voltage. An inverting amplifier of gain 31 senses the electrode against
+a mid-rail reference and drives the common gate of a complementary source-follower pair
+on the electrode. A follower conducts only when the residue exceeds its threshold over
+the gain plus one, so the drivers' own thresholds set the window's edges and the current
+falls away as the residue shrinks. The macro sleeps while EN is low (during the pulse)
+and wakes within 50 us of EN rising.
+
+Every figure below comes from the sign-off run named above; the source column says
+whether it was simulated on the Verilog-A model, on the extracted layout of the core
+(the amplifier and the drivers) with the other blocks as schematics, or on the extracted
+core alone.
+
+Block diagram
+-------------
+
+::
+
+    VDDL --+
+    EN ---[pb_ls]-- EN5, EN5B --+-------------+------------------+
+                                |             |                  |
+                           [pb_bias]--IB-->[pb_vref]--VREF--+  [pb_rel] release timer
+                                |          divider, buffer  |     | ENG, PASS, PARK
+                                +--IB-----------------------+-----+
+                                                            |
+                                        [pb_core] amplifier, clamp, MN and MP --> E
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - function
+   * - VDD
+     - supply, 4.5 to 5.5 V
+   * - VDDL
+     - logic supply of the enable input, 1.62 to 1.98 V; missing means asleep
+   * - VSS
+     - ground
+   * - EN
+     - high (VDDL) in the gap between pulses, low during the pulse
+   * - E
+     - working electrode, 0 to VDD
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply VDD
+     - 4.5 to 5.5 V (5.0 V typical)
+   * - VDDL
+     - 1.62 to 1.98 V
+   * - temperature
+     - 0 to 70 C
+   * - electrode
+     - 2 kOhm in series with 2.2 uF (4.4 ms), return at VDD/2
+   * - stimulus
+     - biphasic, 100 us a phase, 0.8 mA, 100 Hz
+
+The corners are tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, high R and C, VDDL 1.62 V) and
+ff_hot (5.5 V, 70 C, low R and C, VDDL 1.98 V).
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the three corners, the row's mismatch samples and its
+swept parameters (the starting residue, for example). The typical value is the tt corner
+without mismatch, the first of its sweep. An open verdict is on the project's pending list
+with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 18 12 15
+
+   * - row
+     - min
+     - typ (tt)
+     - max
+     - limit
+     - verdict
+     - source
+   * - residue_tt
+     - -64
+     - 68.78
+     - 68.78
+     - -100 to 100 mV
+     - pass
+     - extracted core, other blocks schematic
+   * - settle
+     - 4.786
+     - 5.161
+     - 5.248
+     - at most 8 ms
+     - pass
+     - extracted core, other blocks schematic
+   * - settle_6ms (stretch)
+     - 4.786
+     - 5.161
+     - 5.248
+     - at most 6 ms
+     - met
+     - extracted core, other blocks schematic
+   * - window_hi
+     - 45.27
+     - 47.7
+     - 49.19
+     - 25 to 65 mV
+     - pass
+     - extracted core, other blocks schematic
+   * - window_lo
+     - 41.71
+     - 42.91
+     - 43.41
+     - 25 to 65 mV
+     - pass
+     - extracted core, other blocks schematic
+   * - window_hi_mc (120 samples)
+     - 42.03
+     -
+     - 54.79
+     - 25 to 65 mV
+     - pass
+     - extracted core, other blocks schematic
+   * - window_lo_mc (120 samples)
+     - 37.17
+     -
+     - 46.96
+     - 25 to 65 mV
+     - pass
+     - extracted core, other blocks schematic
+   * - leak
+     - 0.03917
+     -
+     - 0.03917
+     - -2 to 2 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - idd_active
+     - 4.478
+     - 4.478
+     - 4.478
+     - at most 8 uA
+     - pass
+     - extracted core, other blocks schematic
+   * - idd_sleep
+     - 0.7346
+     - 1.223
+     - 2.804
+     - at most 100 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - wake
+     - 23.38
+     - 26.31
+     - 35.62
+     - at most 50 us
+     - pass
+     - extracted core, other blocks schematic
+   * - charge_on
+     - 0.0007293
+     - 0.0007293
+     - 0.0009428
+     - -1 to 1 nC
+     - pass
+     - extracted core, other blocks schematic
+   * - charge_off
+     - 0.0007174
+     - 0.0008585
+     - 0.0009539
+     - -1 to 1 nC
+     - pass
+     - extracted core, other blocks schematic
+   * - charge_on_0p2 (stretch)
+     - 0.0007293
+     - 0.0007293
+     - 0.0009428
+     - -0.2 to 0.2 nC
+     - met
+     - extracted core, other blocks schematic
+   * - charge_off_0p2 (stretch)
+     - 0.0007174
+     - 0.0008585
+     - 0.0009539
+     - -0.2 to 0.2 nC
+     - met
+     - extracted core, other blocks schematic
+   * - buf_pm
+     - 62.22
+     - 62.27
+     - 63.55
+     - at least 45 deg
+     - pass
+     - extracted core, other blocks schematic
+   * - amp_pm
+     - 82.85
+     - 84.09
+     - 84.94
+     - at least 45 deg
+     - pass
+     - extracted core, other blocks schematic
+   * - loop_pm
+     - 66.65
+     - 66.65
+     - 67.14
+     - at least 45 deg
+     - pass
+     - extracted core, other blocks schematic
+   * - startup
+     - 1.823
+     - 2.169
+     - 2.419
+     - at most 20 us
+     - pass
+     - extracted core, other blocks schematic
+   * - model_err
+     - 0.00739
+     - 0.08199
+     - 0.1287
+     - -5 to 5 mV
+     - pass
+     - model
+   * - longrun
+     - 66.67
+     - 68.46
+     - 69.53
+     - at most 100 mV
+     - pass
+     - model
+   * - vddl_loss
+     - 0.7889
+     - 1.245
+     - 2.618
+     - at most 100 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - vdd_ramp
+     - 0.7491
+     - 1.193
+     - 2.57
+     - at most 100 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - vdd_on
+     - -0.001012
+     - -0.0009433
+     - -0.0009216
+     - -1 to 1 nC
+     - pass
+     - extracted core, other blocks schematic
+   * - settle_en_toggle
+     - 5.006
+     - 5.392
+     - 5.489
+     - at most 8 ms
+     - pass
+     - extracted core, other blocks schematic
+   * - window_hi_mc_5v5 (40 samples)
+     - 48.61
+     -
+     - 56.8
+     - 25 to 65 mV
+     - pass
+     - extracted core, other blocks schematic
+   * - window_lo_mc_4v5 (40 samples)
+     - 34.33
+     -
+     - 42.12
+     - 25 to 65 mV
+     - pass
+     - extracted core, other blocks schematic
+   * - wake_mc (10 samples)
+     - 34.87
+     -
+     - 58.43
+     - at most 50 us
+     - open
+     - extracted core, other blocks schematic
+   * - leak_mc (40 samples)
+     - -0.6053
+     -
+     - 0.8984
+     - -2 to 2 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - core_pm
+     - 66.38
+     - 68.54
+     - 70.66
+     - at least 45 deg
+     - pass
+     - extracted layout
+
+The window over 300 fixed-seed mismatch samples at each corner (``make mc``) is recorded in ``doc/records/window_mc.rst``.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area (um2)
+     - how
+   * - pb_core
+     - 45,247
+     - drawn, LVS area of ``build/gds/pb_core.gds``
+   * - pb_ls
+     - 285
+     - estimate: devices' area times 3
+   * - pb_bias
+     - 1,785
+     - estimate: devices' area times 3
+   * - pb_vref
+     - 10,958
+     - estimate: devices' area times 3
+   * - pb_ota
+     - 6,522
+     - estimate: devices' area times 3
+   * - pb_rel
+     - 5,361
+     - estimate: devices' area times 3
+   * - macro
+     - 70,159
+     - sum, an estimate until every block is drawn
+
+.. image:: pb_core_layout.png
+   :alt: pb_core layout
+
+Curves
+------
+
+Electrode current against the residue seen at the pin, awake, at the three corners. Each
+side is the ``window`` bench's triangular sweep with its two passes combined, which
+cancels the loop's lag behind the ramp. The dotted line is the 1 uA that defines an edge.
+
+.. image:: datasheet_window.png
+
+One cycle at tt from +200 mV and from -200 mV (``gap`` bench): the pulse, then the gap.
+
+.. image:: datasheet_cycle.png
+
+Wake-up at tt (``wake`` bench): a balanced pulse asleep, EN rises at 220 us, the clamp
+opens and VO settles, PASS releases the drivers, and EN falls again at 720 us. The
+macro's current into the electrode shows short spikes at the edges, whose charge the rows
+charge_on and charge_off hold.
+
+.. image:: datasheet_wake.png
+
+The model's 1000-cycle run at tt (``model`` bench): from +200 mV, the cathodic phase at
+0.88 mA and 0.72 mA in turn every 100 cycles. The 100,000-cycle runs are recorded in
+``doc/records/longrun.rst``.
+
+.. image:: datasheet_longrun.png
+
+Application notes
+-----------------
+
+Residue and the electrode's time constant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Outside the window the drivers carry whatever current the electrode's series resistance
+lets through, so the residue decays roughly as exp(-t/(Rs Cdl)) towards the edge, and then
+slows down as the drivers enter weak inversion. The time to stay within 100 mV therefore
+grows with the starting residue and in proportion to Rs Cdl. The figures below come from
+the model fitted at tt in this run (source: model), with EN high from 210 us after one
+balanced pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - starting residue (mV)
+     - time to stay within 100 mV (ms)
+   * - +150
+     - 3.28
+   * - +200
+     - 5.16
+   * - +300
+     - 7.51
+   * - +500
+     - 10.19
+   * - -150
+     - 3.04
+   * - -200
+     - 4.83
+   * - -300
+     - 7.11
+   * - -500
+     - 9.73
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rs
+     - Cdl
+     - Rs Cdl (ms)
+     - time from +200 mV to stay within 100 mV (ms)
+   * - 1kOhm
+     - 2.2uF
+     - 2.2
+     - 2.67
+   * - 2kOhm
+     - 1uF
+     - 2.0
+     - 2.36
+   * - 2kOhm
+     - 2.2uF
+     - 4.4
+     - 5.16
+   * - 2kOhm
+     - 4.7uF
+     - 9.4
+     - 11.01
+   * - 5kOhm
+     - 2.2uF
+     - 11.0
+     - 12.49
+   * - 2kOhm
+     - 10uF
+     - 20.0
+     - 23.40
+
+The settling must fit the 9.79 ms gap. With the specified electrode (4.4 ms) it takes 5.16 ms from 200 mV, 1.17 times Rs Cdl, so from 200 mV an electrode up to about 8.3 ms of Rs Cdl settles within one gap (of the runs above, those of 2.2, 2.0, 4.4 ms). With a slower electrode a residue of 200 mV is still above 100 mV when the next pulse comes, and it takes more than one gap to come inside.
+
+EN toggling in the gap
+~~~~~~~~~~~~~~~~~~~~~
+
+When EN falls, the pass switches open, the drivers' gates are parked at the rails within a
+microsecond and the electrode is left alone; when EN rises again the macro goes through a
+full wake-up before the drivers are released. Removal simply pauses for the low time plus
+the wake-up. The ``en_toggle`` bench drops EN from 2.0 to 2.2 ms of the gap, from +-200 mV:
+it settles within 5.01 to 5.49 ms over the corners (transistors), against 4.79 to 5.25 ms without the toggle.
+
+VDDL missing
+~~~~~~~~~~~~
+
+The level shifter's outputs default to sleep when VDDL is absent, so the macro parks its
+drivers and draws only leakage whatever EN does. The ``vddl_loss`` bench collapses VDDL and
+EN while the macro is awake and reads 0.789 to 2.62 nA from VDD afterwards at 70 C (transistors).
+

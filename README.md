@@ -46,55 +46,63 @@ sign-off bench simulates that core as extracted from its layout.
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-20 (`make signoff`, that is
-`signoff run signoff/padbalancer.toml`, verdict SIGNOFF OPEN, and `signoff run
-signoff/pb_core.toml`, verdict SIGNOFF PASS), and the table is written from their `report.json` by
-`doc/results_table.py`. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, high R and C) and
-ff_hot (5.5 V, 70 C, low R and C). Each result is the worst value over the row's corners and
-samples, with the range. Every transistor bench simulates the core as extracted from its layout
+The figures below come from the sign-off run of 2026-12-21 00:48 UTC on commit ee960a9, made
+by `.ci/run` in a clean clone (`signoff run signoff/padbalancer.toml`, verdict SIGNOFF OPEN in
+850 s, and `signoff run signoff/pb_core.toml`, verdict SIGNOFF PASS), and the table is written
+from their `report.json` by `doc/results_table.py`. The datasheet, `doc/datasheet.rst`, comes
+from the same run. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, high R and C) and ff_hot
+(5.5 V, 70 C, low R and C). Each result is the worst value over the row's corners and samples,
+with the range. Every transistor bench simulates the core as extracted from its layout
 (capacitance only) and the other blocks from their schematics with junction areas and estimated
-wire loads. `vddl_loss`, `vdd_ramp`, `vdd_on`, `window_hi_mc_5v5`, `window_lo_mc_4v5`,
-`wake_mc`, `leak_mc` and `core_pm` are the project's own rows, and the three stretch rows come
-after them.
+wire loads. `model_err` and `longrun` are judged on the Verilog-A model, fitted at each corner
+from the extracted core by the `model` bench. `vddl_loss`, `vdd_ramp`, `vdd_on`,
+`settle_en_toggle`, `window_hi_mc_5v5`, `window_lo_mc_4v5`, `wake_mc`, `leak_mc` and `core_pm`
+are the project's own rows, and the three stretch rows come after them.
 
 | row | limit | result over the corners | verdict | source |
 |---|---|---|---|---|
-| residue_tt | -100 to 100 mV | 68.8078 mV (at least -100, at most 100) at tt vdl0=0.2; 2 values from -64.023 to 68.808 | pass | extracted pb_core |
-| settle | at most 8 ms | 5.25552 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.7904 to 5.2555 | pass | extracted pb_core |
-| window_hi | 25 to 65 mV | 49.1887 mV (at least 25, at most 65) at ss_cold; 3 values from 45.266 to 49.189 | pass | extracted pb_core |
-| window_lo | 25 to 65 mV | 41.7046 mV (at least 25, at most 65) at ff_hot; 3 values from 41.705 to 43.413 | pass | extracted pb_core |
-| window_hi_mc | 25 to 65 mV | 53.2686 mV (at least 25, at most 65) at ss_cold sample 32; 120 values from 42.516 to 53.269 | pass | extracted pb_core |
-| window_lo_mc | 25 to 65 mV | 36.902 mV (at least 25, at most 65) at ff_hot sample 32; 120 values from 36.902 to 45.968 | pass | extracted pb_core |
-| leak | -2 to 2 nA | 0.0391778 nA (at least -2, at most 2) at ff_hot | pass | extracted pb_core |
-| idd_active | at most 8 uA | 4.47809 uA (at most 8) at tt | pass | extracted pb_core |
-| idd_sleep | at most 100 nA | 2.24375 nA (at most 100) at ff_hot temp=70; 3 values from 0.66324 to 2.2437 | pass | extracted pb_core |
-| wake | at most 50 us | 34.5902 us (at most 50) at ss_cold; 3 values from 16.686 to 34.59 | pass | extracted pb_core |
-| charge_on | -1 to 1 nC | 0.000919641 nC (at least -1, at most 1) at ff_hot; 3 values from 0.00071976 to 0.00091964 | pass | extracted pb_core |
-| charge_off | -1 to 1 nC | 0.000954678 nC (at least -1, at most 1) at ss_cold; 3 values from 0.00071837 to 0.00095468 | pass | extracted pb_core |
-| buf_pm | at least 45 deg | 62.0129 deg (at least 45) at ff_hot; 3 values from 62.013 to 63.389 | pass | extracted pb_core |
-| amp_pm | at least 45 deg | 79.4567 deg (at least 45) at ff_hot; 3 values from 79.457 to 86.106 | pass | extracted pb_core |
-| loop_pm | at least 45 deg | 64.2239 deg (at least 45) at ff_hot; 3 values from 64.224 to 65.293 | pass | extracted pb_core |
-| startup | at most 20 us | 2.42159 us (at most 20) at ss_cold; 3 values from 1.8211 to 2.4216 | pass | extracted pb_core |
-| model_err | -5 to 5 mV | there is no [[bench]] named model yet | open (pending) | model |
-| longrun | at most 100 mV | there is no [[bench]] named model yet | open (pending) | model |
-| vddl_loss | at most 100 nA | 2.05744 nA (at most 100) at ff_hot temp=70; 3 values from 0.71761 to 2.0574 | pass | extracted pb_core |
-| vdd_ramp | at most 100 nA | 2.00965 nA (at most 100) at ff_hot temp=70; 3 values from 0.67772 to 2.0097 | pass | extracted pb_core |
-| vdd_on | -1 to 1 nC | -0.000976891 nC (at least -1, at most 1) at ss_cold; 3 values from -0.00097689 to -0.00090174 | pass | extracted pb_core |
-| window_hi_mc_5v5 | 25 to 65 mV | 56.4892 mV (at least 25, at most 65) at ss_cold vdd=5.5 sample 32; 40 values from 49.194 to 56.489 | pass | extracted pb_core |
-| window_lo_mc_4v5 | 25 to 65 mV | 34.3439 mV (at least 25, at most 65) at ff_hot vdd=4.5 sample 32; 40 values from 34.344 to 41.2 | pass | extracted pb_core |
-| wake_mc | at most 50 us | 78.2892 us (at most 50) at ss_cold sample 10; 10 values from 30.604 to 78.289, 8 outside | open (pending) | extracted pb_core |
-| leak_mc | -2 to 2 nA | 0.911314 nA (at least -2, at most 2) at ff_hot sample 32; 40 values from -0.4365 to 0.91131 | pass | extracted pb_core |
-| settle_6ms | at most 6 ms | 5.25552 ms (at most 6) at ss_cold vdl0=0.2; 6 values from 4.7904 to 5.2555 | pass (stretch) | extracted pb_core |
-| charge_on_0p2 | -0.2 to 0.2 nC | 0.000919641 nC (at least -0.2, at most 0.2) at ff_hot; 3 values from 0.00071976 to 0.00091964 | pass (stretch) | extracted pb_core |
-| charge_off_0p2 | -0.2 to 0.2 nC | 0.000954678 nC (at least -0.2, at most 0.2) at ss_cold; 3 values from 0.00071837 to 0.00095468 | pass (stretch) | extracted pb_core |
-| core_pm | at least 45 deg | 64.3637 deg (at least 45) at ff_hot; 3 values from 64.364 to 68.95 | pass | extracted pb_core |
+| residue_tt | -100 to 100 mV | 68.7837 mV (at least -100, at most 100) at tt vdl0=0.2; 2 values from -64 to 68.784 | pass | extracted pb_core |
+| settle | at most 8 ms | 5.2479 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.7856 to 5.2479 | pass | extracted pb_core |
+| window_hi | 25 to 65 mV | 49.1894 mV (at least 25, at most 65) at ss_cold; 3 values from 45.267 to 49.189 | pass | extracted pb_core |
+| window_lo | 25 to 65 mV | 41.7053 mV (at least 25, at most 65) at ff_hot; 3 values from 41.705 to 43.413 | pass | extracted pb_core |
+| window_hi_mc | 25 to 65 mV | 54.7937 mV (at least 25, at most 65) at ss_cold sample 5; 120 values from 42.032 to 54.794 | pass | extracted pb_core |
+| window_lo_mc | 25 to 65 mV | 37.1745 mV (at least 25, at most 65) at ff_hot sample 5; 120 values from 37.175 to 46.963 | pass | extracted pb_core |
+| leak | -2 to 2 nA | 0.0391711 nA (at least -2, at most 2) at ff_hot | pass | extracted pb_core |
+| idd_active | at most 8 uA | 4.47811 uA (at most 8) at tt | pass | extracted pb_core |
+| idd_sleep | at most 100 nA | 2.80432 nA (at most 100) at ff_hot temp=70; 3 values from 0.73457 to 2.8043 | pass | extracted pb_core |
+| wake | at most 50 us | 35.6169 us (at most 50) at ss_cold; 3 values from 23.38 to 35.617 | pass | extracted pb_core |
+| charge_on | -1 to 1 nC | 0.000942838 nC (at least -1, at most 1) at ff_hot; 3 values from 0.00072926 to 0.00094284 | pass | extracted pb_core |
+| charge_off | -1 to 1 nC | 0.000953897 nC (at least -1, at most 1) at ss_cold; 3 values from 0.00071739 to 0.0009539 | pass | extracted pb_core |
+| buf_pm | at least 45 deg | 62.2206 deg (at least 45) at ff_hot; 3 values from 62.221 to 63.555 | pass | extracted pb_core |
+| amp_pm | at least 45 deg | 82.8459 deg (at least 45) at ff_hot; 3 values from 82.846 to 84.938 | pass | extracted pb_core |
+| loop_pm | at least 45 deg | 66.6523 deg (at least 45) at tt; 3 values from 66.652 to 67.142 | pass | extracted pb_core |
+| startup | at most 20 us | 2.41919 us (at most 20) at ss_cold; 3 values from 1.8227 to 2.4192 | pass | extracted pb_core |
+| model_err | -5 to 5 mV | 0.128738 mV (at least -5, at most 5) at ff_hot; 3 values from 0.0073897 to 0.12874 | pass | model |
+| longrun | at most 100 mV | 69.5299 mV (at most 100) at ss_cold; 3 values from 66.67 to 69.53 | pass | model |
+| vddl_loss | at most 100 nA | 2.61764 nA (at most 100) at ff_hot temp=70; 3 values from 0.78892 to 2.6176 | pass | extracted pb_core |
+| vdd_ramp | at most 100 nA | 2.57024 nA (at most 100) at ff_hot temp=70; 3 values from 0.74908 to 2.5702 | pass | extracted pb_core |
+| vdd_on | -1 to 1 nC | -0.00101226 nC (at least -1, at most 1) at ss_cold; 3 values from -0.0010123 to -0.00092157 | pass | extracted pb_core |
+| settle_en_toggle | at most 8 ms | 5.48915 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 5.0058 to 5.4892 | pass | extracted pb_core |
+| window_hi_mc_5v5 | 25 to 65 mV | 56.8044 mV (at least 25, at most 65) at ss_cold vdd=5.5 sample 5; 40 values from 48.615 to 56.804 | pass | extracted pb_core |
+| window_lo_mc_4v5 | 25 to 65 mV | 34.3295 mV (at least 25, at most 65) at ff_hot vdd=4.5 sample 5; 40 values from 34.33 to 42.118 | pass | extracted pb_core |
+| wake_mc | at most 50 us | 58.4277 us (at most 50) at ss_cold sample 5; 10 values from 34.865 to 58.428, 5 outside | open (pending) | extracted pb_core |
+| leak_mc | -2 to 2 nA | 0.898438 nA (at least -2, at most 2) at ff_hot sample 5; 40 values from -0.60532 to 0.89844 | pass | extracted pb_core |
+| settle_6ms | at most 6 ms | 5.2479 ms (at most 6) at ss_cold vdl0=0.2; 6 values from 4.7856 to 5.2479 | pass (stretch) | extracted pb_core |
+| charge_on_0p2 | -0.2 to 0.2 nC | 0.000942838 nC (at least -0.2, at most 0.2) at ff_hot; 3 values from 0.00072926 to 0.00094284 | pass (stretch) | extracted pb_core |
+| charge_off_0p2 | -0.2 to 0.2 nC | 0.000953897 nC (at least -0.2, at most 0.2) at ss_cold; 3 values from 0.00071739 to 0.0009539 | pass (stretch) | extracted pb_core |
+| core_pm | at least 45 deg | 66.3811 deg (at least 45) at ff_hot; 3 values from 66.381 to 70.661 | pass | extracted pb_core |
 
-In padbalancer: extracted pb_core; schematic pb_ls, pb_bias, pb_rel, pb_ota.
+In padbalancer: extracted pb_core; schematic pb_ls, pb_bias, pb_ota, pb_rel.
 
-Open items, with their reasons, are listed in `signoff/pending`: the model rows, which come
-next, the wake-up over mismatch (8 of 10 samples at ss_cold are slower than 50 us, see the
-pb_core design notes). The window's edges keep only 8.5 mV to their limits where the crossings
-meet mismatch, short of the 10 mV the design aims at (same notes).
+One row is open, on `signoff/pending` with its reason: `wake_mc`, the wake-up over ten mismatch
+samples at ss_cold, where five samples take 52 to 58 us against 50 us. After the wake clamp
+opens, VO has to move by the amplifier's offset times the noise gain, and that settling plus
+VREF's own wake-up still take too long in the slowest samples (pb_core and pb_rel design notes).
+The window's edges keep 8.5 mV to their limits where the crossings meet mismatch, short of the
+10 mV the design aims at (pb_core design notes).
+
+The records too long for CI are in `doc/records/`: the window over 300 mismatch samples at each
+corner (`window_mc.rst`) and the model's 100,000-cycle and monophasic runs (`longrun.rst`).
 
 ## Layout
 
