@@ -296,20 +296,26 @@ def main():
         "",
         f".. This file is written by doc/datasheet.py from the sign-off run of "
         f"{stamp:%Y-%m-%d %H:%M} UTC",
-        f"   on commit {commit} (``make signoff``: padbalancer verdict {report['verdict']}, "
+        f"   on commit {commit} (padbalancer verdict {report['verdict']}, "
         f"pb_core verdict {core_report['verdict']}). Do not edit it by hand.",
         "",
         "padbalancer is an inter-pulse charge control (IPCC) macro for an implantable neural",
         "stimulator in SKY130. After every biphasic pulse it pulls the voltage left on the",
-        "electrode's double layer (the residue) back inside a safety window of about +-45 mV,",
-        "with no reference voltage. An inverting amplifier of gain 31 senses the electrode against",
-        "a mid-rail reference and drives the common gate of a complementary source-follower pair",
-        "on the electrode. A follower conducts only when the residue exceeds its threshold over",
-        "the gain plus one, so the drivers' own thresholds set the window's edges and the current",
-        "falls away as the residue shrinks. The macro sleeps while EN is low (during the pulse)",
-        "and wakes within 50 us of EN rising.",
+        "electrode's double layer (the residue) back inside +-100 mV, in at most "
+        f"{max(v for _, v in values['settle']):.1f} ms from +-200 mV, with no reference voltage.",
+        "An inverting amplifier of gain 31 senses the electrode against a mid-rail reference and",
+        "drives the common gate of a complementary source-follower pair on the electrode. A",
+        "follower conducts only when the residue exceeds its threshold over the gain plus one, so",
+        "the drivers' own thresholds set the window's edges "
+        f"(+{typical(values['window_hi']):.1f} and -{typical(values['window_lo']):.1f} mV at tt) "
+        "and the current falls away as the residue shrinks. The macro sleeps while EN is low "
+        f"(during the pulse) and wakes {min(v for _, v in values['wake']):.0f} to "
+        f"{max(v for _, v in values['wake']):.0f} us after EN rises at the three corners. Over "
+        "mismatch at ss_cold the slowest of ten samples takes "
+        f"{max(v for _, v in values['wake_mc']):.0f} us, beyond the 50 us of the row, which "
+        "stays open.",
         "",
-        f"Every figure below comes from the sign-off run named above; the source column says",
+        "Every figure below comes from the sign-off run named above. The source column says",
         "whether it was simulated on the Verilog-A model, on the extracted layout of the core",
         "(the amplifier and the drivers) with the other blocks as schematics, or on the extracted",
         "core alone.",
@@ -339,7 +345,7 @@ def main():
         "   * - VDD",
         "     - supply, 4.5 to 5.5 V",
         "   * - VDDL",
-        "     - logic supply of the enable input, 1.62 to 1.98 V; missing means asleep",
+        "     - logic supply of the enable input, 1.62 to 1.98 V, asleep when missing",
         "   * - VSS",
         "     - ground",
         "   * - EN",

@@ -2,19 +2,17 @@ padbalancer datasheet
 =====================
 
 .. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 00:48 UTC
-   on commit ee960a9 (``make signoff``: padbalancer verdict OPEN, pb_core verdict PASS). Do not edit it by hand.
+   on commit ee960a9 (padbalancer verdict OPEN, pb_core verdict PASS). Do not edit it by hand.
 
 padbalancer is an inter-pulse charge control (IPCC) macro for an implantable neural
 stimulator in SKY130. After every biphasic pulse it pulls the voltage left on the
-electrode's double layer (the residue) back inside a safety window of about +-45 mV,
-with no reference voltage. An inverting amplifier of gain 31 senses the electrode against
-a mid-rail reference and drives the common gate of a complementary source-follower pair
-on the electrode. A follower conducts only when the residue exceeds its threshold over
-the gain plus one, so the drivers' own thresholds set the window's edges and the current
-falls away as the residue shrinks. The macro sleeps while EN is low (during the pulse)
-and wakes within 50 us of EN rising.
+electrode's double layer (the residue) back inside +-100 mV, in at most 5.2 ms from +-200 mV, with no reference voltage.
+An inverting amplifier of gain 31 senses the electrode against a mid-rail reference and
+drives the common gate of a complementary source-follower pair on the electrode. A
+follower conducts only when the residue exceeds its threshold over the gain plus one, so
+the drivers' own thresholds set the window's edges (+47.7 and -42.9 mV at tt) and the current falls away as the residue shrinks. The macro sleeps while EN is low (during the pulse) and wakes 23 to 36 us after EN rises at the three corners. Over mismatch at ss_cold the slowest of ten samples takes 58 us, beyond the 50 us of the row, which stays open.
 
-Every figure below comes from the sign-off run named above; the source column says
+Every figure below comes from the sign-off run named above. The source column says
 whether it was simulated on the Verilog-A model, on the extracted layout of the core
 (the amplifier and the drivers) with the other blocks as schematics, or on the extracted
 core alone.
@@ -44,7 +42,7 @@ Pins
    * - VDD
      - supply, 4.5 to 5.5 V
    * - VDDL
-     - logic supply of the enable input, 1.62 to 1.98 V; missing means asleep
+     - logic supply of the enable input, 1.62 to 1.98 V, asleep when missing
    * - VSS
      - ground
    * - EN
