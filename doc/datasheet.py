@@ -24,6 +24,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 from model import fit  # noqa: E402
+from results_table import limit  # noqa: E402
 
 CONFIG = "signoff/padbalancer.toml"
 CORE_CONFIG = "signoff/pb_core.toml"
@@ -58,15 +59,6 @@ def read_values(folder):
     return values
 
 
-def limit_text(row):
-    unit = row.get("unit", "")
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g} {unit}"
-    if "max" in row:
-        return f"at most {row['max']:g} {unit}"
-    return f"at least {row['min']:g} {unit}"
-
-
 def typical(entries):
     nominal = [value for where, value in entries if where.split()[0] == "tt" and "sample" not in where]
     return nominal[0] if nominal else None
@@ -88,7 +80,7 @@ def characteristics(rows, values, verdicts):
         entries = values.get(row["name"])
         if not entries:
             lines += [f"   * - {row['name']}", "     - not measured", "     -", "     -",
-                      f"     - {limit_text(row)}", f"     - {verdicts.get(row['name'], 'not run')}",
+                      f"     - {limit(row)}", f"     - {verdicts.get(row['name'], 'not run')}",
                       f"     - {source_of(row)}"]
             continue
         numbers = [value for _, value in entries]
@@ -99,7 +91,7 @@ def characteristics(rows, values, verdicts):
             name += f" ({samples} samples)"
         lines += [f"   * - {name}", f"     - {min(numbers):.4g}",
                   f"     - {typ:.4g}" if typ is not None else "     -",
-                  f"     - {max(numbers):.4g}", f"     - {limit_text(row)}",
+                  f"     - {max(numbers):.4g}", f"     - {limit(row)}",
                   f"     - {verdicts.get(row['name'], 'printed')}", f"     - {source_of(row)}"]
     return lines
 

@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import model_bench  # noqa: E402
+from provenance import tree_state  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 OUT = os.path.join(ROOT, "build", "records", "longrun")
@@ -62,16 +63,6 @@ def summary(residues):
     worst = int(np.argmax(np.abs(residues)))
     outside = int(np.sum(np.abs(residues) * 1e3 > WINDOW_MV))
     return worst, outside
-
-
-def tree_state():
-    """The commit the run is made on, marked when the design's files differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout", "model",
-                            "signoff", "records"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return commit + (" with uncommitted changes" if dirty else "")
 
 
 def write(results, failures, cycles, monophasic_cycles, command, started, finished, commit):

@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+from provenance import tree_state
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "records/window_mc.toml"
 OUT = "build/records/window_mc"
@@ -42,16 +44,6 @@ def read_values():
                 continue
             values[(edge, where[0])][int(where[2])] = float(record["value"])
     return values, nominal
-
-
-def tree_state():
-    """The commit the run is made on, marked when the design's files differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout",
-                            "signoff", "records"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return commit + (" with uncommitted changes" if dirty else "")
 
 
 def write(samples, command, result, values, nominal, started, finished, commit):
