@@ -4,7 +4,7 @@
 
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd/2}
-Ibias vdd ib 250n
+Ibias vdd ib 500n
 Veng eng 0 {vdd}
 Vengb engb 0 0
 Vpass pass 0 {vdd}

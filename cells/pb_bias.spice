@@ -1,4 +1,4 @@
-* pb_bias: beta-multiplier bias with start-up, three 250 nA sourcing outputs
+* pb_bias: beta-multiplier bias with start-up, 250 nA sourcing outputs and 500 nA for the amplifier
 .subckt pb_bias VDD VSS EN5 EN5B IBREF IBAMP IBDRV
 
 * beta multiplier, 2 x 90 nA at tt
@@ -53,11 +53,12 @@ XMP3 p3 p3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=15 ad=0.145 as=0.145 pd=
 XMP3C vcp vcp p3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN3 vcp vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* outputs, 5 units each for 2.5 x the branch
+* outputs, 5 units for 2.5 x the branch
+* IBAMP has 10, because the amplifier's speed sets part of the wake-up after the clamp opens
 XMREF pref vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
 XMREFC IBREF vcp pref VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
-XMAMP pamp vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
-XMAMPC IBAMP vcp pamp VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
+XMAMP pamp vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10
+XMAMPC IBAMP vcp pamp VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10
 XMDRV pdrv vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
 XMDRVC IBDRV vcp pdrv VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
 

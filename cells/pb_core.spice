@@ -7,9 +7,9 @@
 
 * amplifier OTA
 * Same circuit as pb_ota, without the wire estimates, because this copy is drawn and extracted.
-* bias, IB sits near 0.8 V at 250 nA
+* bias, IB from IBAMP at 500 nA
 XMB IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1 tail, 125 nA a side
+* 1:1 tail, 250 nA a side
 XMT TAIL IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, four fingers a side for a common centroid
@@ -63,7 +63,7 @@ XMPX X G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps
 * second stage
 * weak inversion for gm, L=1 against GIDL
 XM6 VO X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 1.25 uA, sinks 1 uA at 0.6 V
+* 5 x IB, 2.5 uA
 XM7 VO SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * slow sink start
@@ -319,10 +319,12 @@ XRC_4 rc_3 VREF VSS sky130_fd_pr__res_high_po_0p35 L=100
 * compensated network
 * R1*C1 = (Ra + Rb + Ra*Rb/Rc)*CF, so the feedback ratio holds up to the loop crossover once a
 * driver conducts. C1 and CF are units of one MIM square for their ratio, top plates on the
-* summing node. C1 has 32 units, not 31, because the drawn core adds 64 fF of wiring beside C1
-* and 3.3 fF beside CF, which brings C1/CF to 31.0 against a gain of 31.1.
-XC1 inn E sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 m=32
-XCF inn VOF sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 m=1
+* summing node. C1 has 33 units, not 31, because the drawn core adds 41 fF of wiring beside C1
+* and 2.7 fF beside CF, which brings C1/CF to 30.9 against a gain of 31.1.
+* R1*C1 is also the time constant VO settles with after the clamp opens, so the unit is small
+* (2.97 um, about 19.5 fF).
+XC1 inn E sky130_fd_pr__cap_mim_m3_1 W=2.97 L=2.97 m=33
+XCF inn VOF sky130_fd_pr__cap_mim_m3_1 W=2.97 L=2.97 m=1
 
 * class-B pair, sources on E
 * single fingers, L=1.5 clear of the 0.8-1.0 um bins

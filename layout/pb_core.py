@@ -390,7 +390,7 @@ def mim(cell, x, y, side):
 # feedback network: R1, Ra, Rb, Rc as one res_high_po array in blocks, C1 and CF as MIM units
 
 RES_LENGTH = 100.0   # every network segment
-C1_UNITS = 32
+C1_UNITS = 33
 EDGE = 2.0
 
 # head tracks on met2
@@ -399,7 +399,7 @@ TRACK_HALF = 0.15
 TRACK_CLEAR = 0.45
 
 # MIM units
-CAP_SIDE = 4.2
+CAP_SIDE = 2.97
 CAP_PITCH = 5.8
 CAP_COLUMNS = 4
 CF_SLOT = (0, 1)

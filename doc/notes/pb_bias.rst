@@ -28,3 +28,17 @@ and ff_hot combines 70 C with low resistors while ss_cold has 0 C with high ones
 is about 1.7 : 1 from ss_cold to ff_hot, so the nominal has to sit below 250 nA to keep both
 ends inside +-30 %. With 30 units the outputs are 226 nA at tt, 185 nA at ss_cold and 301 to
 316 nA at ff_hot.
+
+Amplifier current doubled for the wake-up
+-----------------------------------------
+
+IBAMP has 10 output units instead of 5, so the amplifier gets twice the current of the other
+outputs. After the clamp opens, VO settles with the feedback network's R1*C1 as long as the
+amplifier is clearly faster than that mode, and with 5 units it was not (see the pb_core design
+notes). The smaller MIM units
+alone left one of the ten ss_cold mismatch samples at 50.8 us, and with the doubled current the
+slowest one wakes in 43.1 us. The active current at tt is now 6.14 uA against 4.48 uA, and the
+supply current asleep at ff_hot is 2.83 nA against 2.80 nA (``signoff sim
+signoff/padbalancer.toml active --corner tt`` and ``sleep --corner ff_hot``). The larger bias
+surge raises the peak electrode current at wake from about 17 uA to between 34 and 52 uA over
+the three corners, for about 20 ns, while the charge per edge stays below 1.4 pC.

@@ -37,6 +37,8 @@ core adds 64 fF of wiring from the summing node to E beside C1 (about 2 fF of me
 unit and the straps) and 3.3 fF from the summing node to VOF beside CF (the clamp and its wire).
 With 31 units C1/CF came to 30.0 in the extraction, so C1 now has 32 units and the ratio is 31.0
 (``signoff extract signoff/pb_core.toml pb_core``, unit taken as 38.5 fF).
+The units have since shrunk to 2.97 um for the wake-up (see "Settling after the clamp opens"
+below), and C1 has 33 of them.
 
 Window spread over the crossings and mismatch
 ---------------------------------------------
@@ -204,3 +206,68 @@ three corners (``signoff sim signoff/padbalancer.toml window --corner tt,ss_cold
 --samples 0`` before and after, and the sign-off run on commit ee960a9), as they must, because
 the array's devices and values are unchanged and a DC sweep does not see the side-wall
 capacitance.
+
+Settling after the clamp opens
+------------------------------
+
+While the clamp is closed the OTA is a follower, so VOF and the summing node both sit at VREF plus
+the offset. C1 then already holds the charge it will hold once the loop runs, but CF holds none.
+In the running loop the summing node carries no net charge at rest, because C1/CF equals the
+network's resistor ratio. So when the clamp opens, CF has to take CF times VO's whole step, and
+that charge can only come through the resistors. VO therefore settles with the network's own time
+constant, R1*C1 (equal to the T-network's transresistance times CF), and not with the loop's
+bandwidth. An AC run does not show this mode, because C1's zero cancels it in the response from
+the offset, while the clamp's starting state excites it fully.
+
+With C1 built from 4.2 um units R1*C1 came to close to 9 us at ss_cold. In the slowest mismatch
+sample VO had to move 180 mV after the clamp opened at 29.3 us, its error fell by e every 8.7 to
+8.9 us, and the summing node stayed within 1.2 mV of its final value the whole time (wake deck of
+sample 5 at ss_cold rerun with probes). The OTA's speed matters only while it is not much faster
+than this mode, which at 250 nA it was not, so the first microseconds after the release were slow
+as well. We tried both levers on the same sample, on the schematic core, by editing the netlist of
+``signoff sim signoff/padbalancer.toml wake --corner ss_cold --schematic``:
+
+.. list-table:: VO after the clamp opens, sample 5 at ss_cold, schematic core
+   :header-rows: 1
+
+   * - Change
+     - VO error at 40 us
+     - Within 10 mV from
+   * - none
+     - -54.1 mV
+     - 51.9 us
+   * - IBAMP doubled
+     - -29.4 mV
+     - 46.6 us
+   * - C1 and CF halved
+     - -30.4 mV
+     - 44.0 us
+   * - both
+     - -3.6 mV
+     - 38.0 us
+
+The MIM unit is now 2.97 um instead of 4.2 um, which halves C1 and CF and so R1*C1. The wiring
+beside C1 does not shrink with the units, so C1 needs 33 of them to keep C1/CF at 30.9 (41 fF of
+wiring beside C1 and 2.7 fF beside CF in the extraction). The core's outline and area are
+unchanged. IBAMP is doubled to 500 nA as well (see the pb_bias design notes).
+
+.. list-table:: Wake-up over 10 mismatch samples at ss_cold (``signoff sim signoff/padbalancer.toml wake --corner ss_cold -j 3``, extracted core)
+   :header-rows: 1
+
+   * - Core
+     - Samples
+     - Over 50 us
+   * - 4.2 um units, 250 nA
+     - 34.9 to 58.4 us
+     - 5
+   * - 2.97 um units, 33 in C1, 250 nA
+     - 32.4 to 50.8 us
+     - 1
+   * - 2.97 um units, 33 in C1, 500 nA
+     - 30.7 to 43.1 us
+     - 0
+
+Note that the smaller CF makes the clamp's own charge injection move VO twice as far. At tt VO
+now jumps by about 23 mV when the clamp opens (7 mV before), and the nominal wake-up at tt went
+from 26.3 to 28.8 us (``wake --corner tt,ff_hot --samples 0``). The core's loop keeps 74.0, 77.7 and
+69.9 deg at tt, ss_cold and ff_hot (core_pm, ``signoff run signoff/pb_core.toml``).

@@ -39,7 +39,7 @@ sign-off bench simulates that core as extracted from its layout.
 | block | what it does |
 |---|---|
 | `pb_ls` | level shifter from VDDL to VDD, asleep by default |
-| `pb_bias` | beta-multiplier bias with start-up, three 250 nA outputs |
+| `pb_bias` | beta-multiplier bias with start-up, 250 nA outputs for the reference and the release timer, 500 nA for the amplifier |
 | `pb_vref` | switched 10 MOhm divider and a unity-gain `pb_ota` buffer for VREF |
 | `pb_rel` | release timer: ENG opens the clamp, then PASS releases the drivers about 26 us after EN at tt, break before make |
 | `pb_core` | amplifier of gain 31 with its T-network and wake clamp, class-B drivers on E, drawn |
