@@ -302,10 +302,9 @@ def main():
         f"(+{typical(values['window_hi']):.1f} and -{typical(values['window_lo']):.1f} mV at tt) "
         "and the current falls away as the residue shrinks. The macro sleeps while EN is low "
         f"(during the pulse) and wakes {min(v for _, v in values['wake']):.0f} to "
-        f"{max(v for _, v in values['wake']):.0f} us after EN rises at the three corners. Over "
-        "mismatch at ss_cold the slowest of ten samples takes "
-        f"{max(v for _, v in values['wake_mc']):.0f} us, beyond the 50 us of the row, which "
-        "stays open.",
+        f"{max(v for _, v in values['wake']):.0f} us after EN rises at the three corners, and "
+        f"in at most {max(v for _, v in values['wake_mc']):.0f} us over ten mismatch samples at "
+        "ss_cold.",
         "",
         "Every figure below comes from the sign-off run named above. The source column says",
         "whether it was simulated on the Verilog-A model, on the extracted layout of the core",

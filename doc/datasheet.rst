@@ -1,8 +1,8 @@
 padbalancer datasheet
 =====================
 
-.. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 01:43 UTC
-   on commit 3708ac7 (padbalancer verdict OPEN, pb_core verdict PASS). Do not edit it by hand.
+.. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 02:26 UTC
+   on commit 71fb62b (padbalancer verdict PASS, pb_core verdict PASS). Do not edit it by hand.
 
 padbalancer is an inter-pulse charge control (IPCC) macro for an implantable neural
 stimulator in SKY130. After every biphasic pulse it pulls the voltage left on the
@@ -10,7 +10,7 @@ electrode's double layer (the residue) back inside +-100 mV, in at most 5.2 ms f
 An inverting amplifier of gain 31 senses the electrode against a mid-rail reference and
 drives the common gate of a complementary source-follower pair on the electrode. A
 follower conducts only when the residue exceeds its threshold over the gain plus one, so
-the drivers' own thresholds set the window's edges (+47.7 and -42.9 mV at tt) and the current falls away as the residue shrinks. The macro sleeps while EN is low (during the pulse) and wakes 23 to 36 us after EN rises at the three corners. Over mismatch at ss_cold the slowest of ten samples takes 58 us, beyond the 50 us of the row, which stays open.
+the drivers' own thresholds set the window's edges (+47.7 and -42.9 mV at tt) and the current falls away as the residue shrinks. The macro sleeps while EN is low (during the pulse) and wakes 22 to 35 us after EN rises at the three corners, and in at most 43 us over ten mismatch samples at ss_cold.
 
 Every figure below comes from the sign-off run named above. The source column says
 whether it was simulated on the Verilog-A model, on the extracted layout of the core
@@ -92,212 +92,212 @@ with its reason.
      - verdict
      - source
    * - residue_tt
-     - -64
-     - 68.78
-     - 68.78
+     - -63.99
+     - 68.74
+     - 68.74
      - -100 to 100 mV
      - pass
      - extracted core, other blocks schematic
    * - settle
-     - 4.786
-     - 5.161
-     - 5.248
+     - 4.781
+     - 5.154
+     - 5.24
      - at most 8 ms
      - pass
      - extracted core, other blocks schematic
    * - settle_6ms (stretch)
-     - 4.786
-     - 5.161
-     - 5.248
+     - 4.781
+     - 5.154
+     - 5.24
      - at most 6 ms
      - met
      - extracted core, other blocks schematic
    * - window_hi
-     - 45.27
-     - 47.7
-     - 49.19
+     - 45.24
+     - 47.67
+     - 49.16
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - window_lo
-     - 41.71
-     - 42.91
-     - 43.41
+     - 41.73
+     - 42.93
+     - 43.43
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - window_hi_mc (120 samples)
-     - 42.03
+     - 41.21
      -
-     - 54.79
+     - 53.04
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - window_lo_mc (120 samples)
-     - 37.17
+     - 37.9
      -
-     - 46.96
+     - 47.79
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - leak
-     - 0.03917
+     - 0.03607
      -
-     - 0.03917
+     - 0.03607
      - -2 to 2 nA
      - pass
      - extracted core, other blocks schematic
    * - idd_active
-     - 4.478
-     - 4.478
-     - 4.478
+     - 6.144
+     - 6.144
+     - 6.144
      - at most 8 uA
      - pass
      - extracted core, other blocks schematic
    * - idd_sleep
-     - 0.7346
-     - 1.223
-     - 2.804
+     - 0.7571
+     - 1.248
+     - 2.834
      - at most 100 nA
      - pass
      - extracted core, other blocks schematic
    * - wake
-     - 23.38
-     - 26.31
-     - 35.62
+     - 21.87
+     - 28.78
+     - 35.15
      - at most 50 us
      - pass
      - extracted core, other blocks schematic
    * - charge_on
-     - 0.0007293
-     - 0.0007293
-     - 0.0009428
+     - 0.001219
+     - 0.001351
+     - 0.001351
      - -1 to 1 nC
      - pass
      - extracted core, other blocks schematic
    * - charge_off
-     - 0.0007174
-     - 0.0008585
-     - 0.0009539
+     - 0.0005927
+     - 0.0007708
+     - 0.0008946
      - -1 to 1 nC
      - pass
      - extracted core, other blocks schematic
    * - charge_on_0p2 (stretch)
-     - 0.0007293
-     - 0.0007293
-     - 0.0009428
+     - 0.001219
+     - 0.001351
+     - 0.001351
      - -0.2 to 0.2 nC
      - met
      - extracted core, other blocks schematic
    * - charge_off_0p2 (stretch)
-     - 0.0007174
-     - 0.0008585
-     - 0.0009539
+     - 0.0005927
+     - 0.0007708
+     - 0.0008946
      - -0.2 to 0.2 nC
      - met
      - extracted core, other blocks schematic
    * - buf_pm
-     - 62.22
-     - 62.27
-     - 63.55
+     - 62.29
+     - 62.34
+     - 63.62
      - at least 45 deg
      - pass
      - extracted core, other blocks schematic
    * - amp_pm
-     - 82.85
-     - 84.09
-     - 84.94
+     - 75.94
+     - 76.96
+     - 77.83
      - at least 45 deg
      - pass
      - extracted core, other blocks schematic
    * - loop_pm
-     - 66.65
-     - 66.65
-     - 67.14
+     - 70.99
+     - 71.38
+     - 72.31
      - at least 45 deg
      - pass
      - extracted core, other blocks schematic
    * - startup
-     - 1.823
-     - 2.169
-     - 2.419
+     - 2.225
+     - 2.589
+     - 2.851
      - at most 20 us
      - pass
      - extracted core, other blocks schematic
    * - model_err
-     - 0.00739
-     - 0.08199
-     - 0.1287
+     - 0.01849
+     - 0.0747
+     - 0.1213
      - -5 to 5 mV
      - pass
      - model
    * - longrun
-     - 66.67
-     - 68.46
-     - 69.53
+     - 66.62
+     - 68.4
+     - 69.49
      - at most 100 mV
      - pass
      - model
    * - vddl_loss
-     - 0.7889
-     - 1.245
-     - 2.618
+     - 0.812
+     - 1.27
+     - 2.648
      - at most 100 nA
      - pass
      - extracted core, other blocks schematic
    * - vdd_ramp
-     - 0.7491
-     - 1.193
-     - 2.57
+     - 0.7708
+     - 1.217
+     - 2.597
      - at most 100 nA
      - pass
      - extracted core, other blocks schematic
    * - vdd_on
-     - -0.001012
-     - -0.0009433
-     - -0.0009216
+     - -0.001158
+     - -0.001126
+     - -0.0009584
      - -1 to 1 nC
      - pass
      - extracted core, other blocks schematic
    * - settle_en_toggle
-     - 5.006
-     - 5.392
-     - 5.489
+     - 4.996
+     - 5.378
+     - 5.474
      - at most 8 ms
      - pass
      - extracted core, other blocks schematic
    * - window_hi_mc_5v5 (40 samples)
-     - 48.61
+     - 47.79
      -
-     - 56.8
+     - 56.06
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - window_lo_mc_4v5 (40 samples)
-     - 34.33
+     - 34.98
      -
-     - 42.12
+     - 42.93
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - wake_mc (10 samples)
-     - 34.87
+     - 30.69
      -
-     - 58.43
+     - 43.13
      - at most 50 us
-     - open
+     - pass
      - extracted core, other blocks schematic
    * - leak_mc (40 samples)
-     - -0.6053
+     - -0.7143
      -
-     - 0.8984
+     - 0.782
      - -2 to 2 nA
      - pass
      - extracted core, other blocks schematic
    * - core_pm
-     - 66.38
-     - 68.54
-     - 70.66
+     - 69.85
+     - 74.04
+     - 77.7
      - at least 45 deg
      - pass
      - extracted layout
@@ -320,7 +320,7 @@ Area
      - 285
      - estimate: devices' area times 3
    * - pb_bias
-     - 1,785
+     - 1,935
      - estimate: devices' area times 3
    * - pb_vref
      - 10,958
@@ -332,7 +332,7 @@ Area
      - 5,361
      - estimate: devices' area times 3
    * - macro
-     - 70,159
+     - 70,309
      - sum, an estimate until every block is drawn
 
 .. image:: pb_core_layout.png
@@ -393,7 +393,7 @@ balanced pulse.
    * - -150
      - 3.04
    * - -200
-     - 4.83
+     - 4.84
    * - -300
      - 7.11
    * - -500
@@ -409,7 +409,7 @@ balanced pulse.
    * - 1kOhm
      - 2.2uF
      - 2.2
-     - 2.67
+     - 2.68
    * - 2kOhm
      - 1uF
      - 2.0
@@ -421,15 +421,15 @@ balanced pulse.
    * - 2kOhm
      - 4.7uF
      - 9.4
-     - 11.01
+     - 11.00
    * - 5kOhm
      - 2.2uF
      - 11.0
-     - 12.49
+     - 12.48
    * - 2kOhm
      - 10uF
      - 20.0
-     - 23.40
+     - 23.38
 
 The settling must fit the 9.79 ms gap. With the specified electrode (4.4 ms) it takes 5.16 ms from 200 mV, 1.17 times Rs Cdl, so from 200 mV an electrode up to about 8.3 ms of Rs Cdl settles within one gap (of the runs above, those of 2.2, 2.0, 4.4 ms). With a slower electrode a residue of 200 mV is still above 100 mV when the next pulse comes, and it takes more than one gap to come inside.
 
@@ -440,12 +440,12 @@ When EN falls, the pass switches open, the drivers' gates are parked at the rail
 microsecond and the electrode is left alone; when EN rises again the macro goes through a
 full wake-up before the drivers are released. Removal simply pauses for the low time plus
 the wake-up. The ``en_toggle`` bench drops EN from 2.0 to 2.2 ms of the gap, from +-200 mV:
-it settles within 5.01 to 5.49 ms over the corners (transistors), against 4.79 to 5.25 ms without the toggle.
+it settles within 5.00 to 5.47 ms over the corners (transistors), against 4.78 to 5.24 ms without the toggle.
 
 VDDL missing
 ~~~~~~~~~~~~
 
 The level shifter's outputs default to sleep when VDDL is absent, so the macro parks its
 drivers and draws only leakage whatever EN does. The ``vddl_loss`` bench collapses VDDL and
-EN while the macro is awake and reads 0.789 to 2.62 nA from VDD afterwards at 70 C (transistors).
+EN while the macro is awake and reads 0.812 to 2.65 nA from VDD afterwards at 70 C (transistors).
 

@@ -197,8 +197,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        50 mV per millivolt of offset, at about 10 kHz of closed-loop bandwidth at ss_cold, and 8
        of 10 mismatch samples at ss_cold woke in 54 to 78 us.
      - B
-     - The feedback array is drawn in blocks, so Ra no longer couples into R1 and Rb, and the
-       clamp opens on an earlier threshold of the release timer (see the pb_core and pb_rel
-       design notes). Five of ten samples at ss_cold still wake in 52 to 58 us. On the pending
-       list.
-     - Project row ``wake_mc`` (10 samples at ss_cold), pending.
+     - The feedback array is drawn in blocks, so Ra no longer couples into R1 and Rb, the clamp
+       opens on an earlier threshold of the release timer, C1 and CF come from a smaller MIM
+       unit so that R1*C1 halves, and the amplifier's bias is doubled (pb_core, pb_rel and
+       pb_bias design notes). Ten samples at ss_cold wake in 30.7 to 43.1 us.
+     - Project row ``wake_mc`` (10 samples at ss_cold).

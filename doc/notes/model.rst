@@ -81,7 +81,7 @@ so the fit stays on the transient sweep.
 Agreement
 ---------
 
-The sign-off run of 2026-12-21 00:48 UTC on commit ee960a9 (``.ci/run`` in a clean clone) gave
+The sign-off run of 2026-12-21 02:26 UTC on commit 71fb62b (``.ci/run`` in a clean clone) gave
 these figures from the ``model`` bench, with the core extracted. The residues are at the end of
 the 9.8 ms gap from +200 mV.
 
@@ -98,32 +98,34 @@ the 9.8 ms gap from +200 mV.
      - tau_loop (us)
      - t_wake (us)
    * - tt
-     - 68.78
-     - 68.87
-     - 0.08
-     - 68.46
-     - 47.66, 42.63
-     - 30.64
-     - 5.0
-     - 26.3
+     - 68.74
+     - 68.81
+     - 0.07
+     - 68.40
+     - 47.61, 42.62
+     - 30.13
+     - 3.0
+     - 28.8
    * - ss_cold
-     - 69.93
-     - 69.94
-     - 0.01
-     - 69.53
-     - 49.17, 43.18
-     - 30.76
-     - 6.2
-     - 35.6
+     - 69.88
+     - 69.90
+     - 0.02
+     - 69.49
+     - 49.11, 43.17
+     - 30.32
+     - 3.7
+     - 35.1
    * - ff_hot
-     - 66.95
-     - 67.08
-     - 0.13
-     - 66.67
-     - 45.19, 41.36
-     - 30.43
-     - 3.8
-     - 23.4
+     - 66.91
+     - 67.03
+     - 0.12
+     - 66.62
+     - 45.15, 41.36
+     - 29.80
+     - 2.4
+     - 21.9
+
+The gain is the change of VO over a 10 mV step of x, read 200 us after the step.
 
 The largest residue of the 1000-cycle run is the end of the first gap, from +200 mV. After it the
 residue settles at the upper or lower edge, whichever the current block of cathodic amplitude

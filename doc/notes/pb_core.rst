@@ -97,9 +97,10 @@ by A times VREF's offset plus (Ra/Rc + A) times the amplifier's, 31 and 50 mV pe
 (a 17 us time constant after the release, seen in the centring trial above), so such a step
 takes several tens of microseconds to come within 10 mV. Ten mismatch samples at ss_cold woke in
 31 to 78 us, eight of them over 50 us (``signoff sim signoff/padbalancer.toml wake --corner
-ss_cold --samples 10``, extracted core). The project row ``wake_mc`` keeps this in CI and is on
-the pending list. The release sequence (opening the clamp well before the gates are released)
-or a faster amplifier must change, and both touch the core.
+ss_cold --samples 10``, extracted core). The project row ``wake_mc`` keeps this in CI. Three
+changes, in the sections below, brought it inside 50 us: the array drawn in blocks, the clamp
+opened ahead of the drivers' release (pb_rel design notes), and C1 and CF from a smaller MIM unit
+with the amplifier's bias doubled.
 
 Side-wall coupling in the feedback array
 ----------------------------------------
@@ -201,11 +202,13 @@ Window over 300 samples
 IPCC-22V of the dissertation "Design and Implementation of Cause-Based and Consequence-Based
 Control Circuits for Active Charge Balancing in CMOS Integrated Neural Stimulator" (section
 6.2), and all 1800 edges lie between 36.0 and 54.8 mV. That run was made on the interleaved
-array, before the blocks above. The blocks moved the nominal edges by at most 0.01 mV at the
+array, before the blocks above and before the smaller MIM unit and the doubled bias of the next
+section, and it was not run again. The blocks moved the nominal edges by at most 0.01 mV at the
 three corners (``signoff sim signoff/padbalancer.toml window --corner tt,ss_cold,ff_hot
 --samples 0`` before and after, and the sign-off run on commit ee960a9), as they must, because
 the array's devices and values are unchanged and a DC sweep does not see the side-wall
-capacitance.
+capacitance. The smaller units and the doubled bias moved them by at most 0.03 mV on the same
+command.
 
 Settling after the clamp opens
 ------------------------------

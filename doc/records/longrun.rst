@@ -2,7 +2,7 @@ Long runs of the model
 ======================
 
 Written by ``records/longrun.py`` (``make longrun``, run as ``python3 records/longrun.py --cycles 100000 --monophasic-cycles 1000``), started
-2026-12-21 01:12 UTC on commit 1c8d3d0 and finished 01:27 UTC. At each
+2026-12-21 02:07 UTC on commit 71fb62b and finished 02:37 UTC. At each
 corner the model
 is first fitted by the sign-off's ``model`` bench (``signoff sim signoff/padbalancer.toml
 model --corner CORNER``), then run on the long-run deck ``benches/longrun.sp``. The residue
@@ -25,55 +25,55 @@ cathodic phase with no anodic phase, so the macro alone must remove 80 nC every 
      - run time (s)
    * - tt
      - stepped
-     - 68.46
+     - 68.40
      - 1
      - 0
-     - 47.45
-     - 775
+     - 47.41
+     - 1612
    * - tt
      - monophasic
-     - 49.70
-     - 279
+     - 49.66
+     - 30
      - 0
-     - -49.70
-     - 8
+     - -49.66
+     - 9
    * - ss_cold
      - stepped
-     - 69.53
+     - 69.49
      - 1
      - 0
-     - 48.99
-     - 769
+     - 48.93
+     - 1585
    * - ss_cold
      - monophasic
-     - 50.02
-     - 120
+     - 50.00
+     - 211
      - 0
-     - -50.02
+     - -50.00
      - 8
    * - ff_hot
      - stepped
-     - 66.67
+     - 66.62
      - 1
      - 0
-     - 44.94
-     - 809
+     - 44.91
+     - 1637
    * - ff_hot
      - monophasic
-     - 48.78
+     - 48.76
      - 901
      - 0
-     - -48.78
-     - 7
+     - -48.76
+     - 8
 
-At tt every gap after the first ends within 50.57 mV of zero in the stepped run.
-At ss_cold every gap after the first ends within 51.95 mV of zero in the stepped run.
-At ff_hot every gap after the first ends within 48.32 mV of zero in the stepped run.
+At tt every gap after the first ends within 50.51 mV of zero in the stepped run.
+At ss_cold every gap after the first ends within 51.88 mV of zero in the stepped run.
+At ff_hot every gap after the first ends within 48.27 mV of zero in the stepped run.
 
 The fitted parameters at each corner:
 
 ::
 
-   tt: .model pbmodel padbalancer x0_hi=0.0497134 slope_hi=0.00124015 ispec_hi=7.58594e-06 imax_hi=0.00119151 x0_lo=0.0460719 slope_lo=0.00135061 ispec_lo=1.6482e-05 imax_lo=0.00211622 gain=30.6449 tau_loop=4.99819e-06 i_zero=3.63385e-11 idd_awake=4.47811e-06 idd_asleep=6.5236e-10 t_wake=2.63102e-05
-   ss_cold: .model pbmodel padbalancer x0_hi=0.0512724 slope_hi=0.00118575 ispec_hi=8.37178e-06 imax_hi=0.000733522 x0_lo=0.0467519 slope_lo=0.00126278 ispec_lo=2.11489e-05 imax_lo=0.00157404 gain=30.7592 tau_loop=6.19813e-06 i_zero=3.32268e-11 idd_awake=3.72282e-06 idd_asleep=5.05403e-10 t_wake=3.56169e-05
-   ff_hot: .model pbmodel padbalancer x0_hi=0.0473702 slope_hi=0.00133926 ispec_hi=7.44714e-06 imax_hi=0.00166309 x0_lo=0.0450034 slope_lo=0.00150275 ispec_lo=1.47795e-05 imax_lo=0.00251413 gain=30.4277 tau_loop=3.75705e-06 i_zero=3.91828e-11 idd_awake=5.9673e-06 idd_asleep=2.80428e-09 t_wake=2.338e-05
+   tt: .model pbmodel padbalancer x0_hi=0.0494937 slope_hi=0.00121323 ispec_hi=6.97323e-06 imax_hi=0.00120401 x0_lo=0.0456823 slope_lo=0.00130607 ispec_lo=1.37181e-05 imax_lo=0.00212033 gain=30.1312 tau_loop=3.04855e-06 i_zero=3.32679e-11 idd_awake=6.14421e-06 idd_asleep=6.7759e-10 t_wake=2.87796e-05
+   ss_cold: .model pbmodel padbalancer x0_hi=0.0508361 slope_hi=0.00114162 ispec_hi=6.76098e-06 imax_hi=0.000745086 x0_lo=0.0461181 slope_lo=0.00120991 ispec_lo=1.48649e-05 imax_lo=0.00158327 gain=30.3164 tau_loop=3.66925e-06 i_zero=3.05524e-11 idd_awake=5.11858e-06 idd_asleep=5.27915e-10 t_wake=3.51486e-05
+   ff_hot: .model pbmodel padbalancer x0_hi=0.0472701 slope_hi=0.00132713 ispec_hi=7.23481e-06 imax_hi=0.00167528 x0_lo=0.0448536 slope_lo=0.00148612 ispec_lo=1.38504e-05 imax_lo=0.00251272 gain=29.8012 tau_loop=2.36483e-06 i_zero=3.60886e-11 idd_awake=8.19887e-06 idd_asleep=2.83353e-09 t_wake=2.18731e-05

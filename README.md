@@ -46,9 +46,9 @@ sign-off bench simulates that core as extracted from its layout.
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-21 01:43 UTC on commit 3708ac7, made
-by `.ci/run` in a clean clone (`signoff run signoff/padbalancer.toml`, verdict SIGNOFF OPEN in
-841 s, and `signoff run signoff/pb_core.toml`, verdict SIGNOFF PASS), and the table is written
+The figures below come from the sign-off run of 2026-12-21 02:26 UTC on commit 71fb62b, made
+by `.ci/run` in a clean clone (`signoff run signoff/padbalancer.toml`, verdict SIGNOFF PASS in
+1150 s with the long-run record running beside it, and `signoff run signoff/pb_core.toml`, verdict SIGNOFF PASS), and the table is written
 from their `report.json` by `doc/results_table.py`. The datasheet, `doc/datasheet.rst`, comes
 from the same run. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, high R and C) and ff_hot
 (5.5 V, 70 C, low R and C). Each result is the worst value over the row's corners and samples,
@@ -61,45 +61,45 @@ are the project's own rows, and the three stretch rows come after them.
 
 | row | limit | result over the corners | verdict | source |
 |---|---|---|---|---|
-| residue_tt | -100 to 100 mV | 68.7837 mV (at least -100, at most 100) at tt vdl0=0.2; 2 values from -64 to 68.784 | pass | extracted pb_core |
-| settle | at most 8 ms | 5.2479 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.7856 to 5.2479 | pass | extracted pb_core |
-| window_hi | 25 to 65 mV | 49.1894 mV (at least 25, at most 65) at ss_cold; 3 values from 45.267 to 49.189 | pass | extracted pb_core |
-| window_lo | 25 to 65 mV | 41.7053 mV (at least 25, at most 65) at ff_hot; 3 values from 41.705 to 43.413 | pass | extracted pb_core |
-| window_hi_mc | 25 to 65 mV | 54.7937 mV (at least 25, at most 65) at ss_cold sample 5; 120 values from 42.032 to 54.794 | pass | extracted pb_core |
-| window_lo_mc | 25 to 65 mV | 37.1745 mV (at least 25, at most 65) at ff_hot sample 5; 120 values from 37.175 to 46.963 | pass | extracted pb_core |
-| leak | -2 to 2 nA | 0.0391711 nA (at least -2, at most 2) at ff_hot | pass | extracted pb_core |
-| idd_active | at most 8 uA | 4.47811 uA (at most 8) at tt | pass | extracted pb_core |
-| idd_sleep | at most 100 nA | 2.80432 nA (at most 100) at ff_hot temp=70; 3 values from 0.73457 to 2.8043 | pass | extracted pb_core |
-| wake | at most 50 us | 35.6169 us (at most 50) at ss_cold; 3 values from 23.38 to 35.617 | pass | extracted pb_core |
-| charge_on | -1 to 1 nC | 0.000942838 nC (at least -1, at most 1) at ff_hot; 3 values from 0.00072926 to 0.00094284 | pass | extracted pb_core |
-| charge_off | -1 to 1 nC | 0.000953897 nC (at least -1, at most 1) at ss_cold; 3 values from 0.00071739 to 0.0009539 | pass | extracted pb_core |
-| buf_pm | at least 45 deg | 62.2206 deg (at least 45) at ff_hot; 3 values from 62.221 to 63.555 | pass | extracted pb_core |
-| amp_pm | at least 45 deg | 82.8459 deg (at least 45) at ff_hot; 3 values from 82.846 to 84.938 | pass | extracted pb_core |
-| loop_pm | at least 45 deg | 66.6523 deg (at least 45) at tt; 3 values from 66.652 to 67.142 | pass | extracted pb_core |
-| startup | at most 20 us | 2.41919 us (at most 20) at ss_cold; 3 values from 1.8227 to 2.4192 | pass | extracted pb_core |
-| model_err | -5 to 5 mV | 0.128738 mV (at least -5, at most 5) at ff_hot; 3 values from 0.0073897 to 0.12874 | pass | model |
-| longrun | at most 100 mV | 69.5299 mV (at most 100) at ss_cold; 3 values from 66.67 to 69.53 | pass | model |
-| vddl_loss | at most 100 nA | 2.61764 nA (at most 100) at ff_hot temp=70; 3 values from 0.78892 to 2.6176 | pass | extracted pb_core |
-| vdd_ramp | at most 100 nA | 2.57024 nA (at most 100) at ff_hot temp=70; 3 values from 0.74908 to 2.5702 | pass | extracted pb_core |
-| vdd_on | -1 to 1 nC | -0.00101226 nC (at least -1, at most 1) at ss_cold; 3 values from -0.0010123 to -0.00092157 | pass | extracted pb_core |
-| settle_en_toggle | at most 8 ms | 5.48915 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 5.0058 to 5.4892 | pass | extracted pb_core |
-| window_hi_mc_5v5 | 25 to 65 mV | 56.8044 mV (at least 25, at most 65) at ss_cold vdd=5.5 sample 5; 40 values from 48.615 to 56.804 | pass | extracted pb_core |
-| window_lo_mc_4v5 | 25 to 65 mV | 34.3295 mV (at least 25, at most 65) at ff_hot vdd=4.5 sample 5; 40 values from 34.33 to 42.118 | pass | extracted pb_core |
-| wake_mc | at most 50 us | 58.4277 us (at most 50) at ss_cold sample 5; 10 values from 34.865 to 58.428, 5 outside | open (pending) | extracted pb_core |
-| leak_mc | -2 to 2 nA | 0.898438 nA (at least -2, at most 2) at ff_hot sample 5; 40 values from -0.60532 to 0.89844 | pass | extracted pb_core |
-| settle_6ms | at most 6 ms | 5.2479 ms (at most 6) at ss_cold vdl0=0.2; 6 values from 4.7856 to 5.2479 | pass (stretch) | extracted pb_core |
-| charge_on_0p2 | -0.2 to 0.2 nC | 0.000942838 nC (at least -0.2, at most 0.2) at ff_hot; 3 values from 0.00072926 to 0.00094284 | pass (stretch) | extracted pb_core |
-| charge_off_0p2 | -0.2 to 0.2 nC | 0.000953897 nC (at least -0.2, at most 0.2) at ss_cold; 3 values from 0.00071739 to 0.0009539 | pass (stretch) | extracted pb_core |
-| core_pm | at least 45 deg | 66.3811 deg (at least 45) at ff_hot; 3 values from 66.381 to 70.661 | pass | extracted pb_core |
+| residue_tt | -100 to 100 mV | 68.7357 mV (at least -100, at most 100) at tt vdl0=0.2; 2 values from -63.988 to 68.736 | pass | extracted pb_core |
+| settle | at most 8 ms | 5.23953 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.781 to 5.2395 | pass | extracted pb_core |
+| window_hi | 25 to 65 mV | 49.16 mV (at least 25, at most 65) at ss_cold; 3 values from 45.241 to 49.16 | pass | extracted pb_core |
+| window_lo | 25 to 65 mV | 41.7252 mV (at least 25, at most 65) at ff_hot; 3 values from 41.725 to 43.432 | pass | extracted pb_core |
+| window_hi_mc | 25 to 65 mV | 53.0444 mV (at least 25, at most 65) at ss_cold sample 34; 120 values from 41.215 to 53.044 | pass | extracted pb_core |
+| window_lo_mc | 25 to 65 mV | 37.8957 mV (at least 25, at most 65) at ff_hot sample 34; 120 values from 37.896 to 47.786 | pass | extracted pb_core |
+| leak | -2 to 2 nA | 0.0360677 nA (at least -2, at most 2) at ff_hot | pass | extracted pb_core |
+| idd_active | at most 8 uA | 6.14421 uA (at most 8) at tt | pass | extracted pb_core |
+| idd_sleep | at most 100 nA | 2.83359 nA (at most 100) at ff_hot temp=70; 3 values from 0.75709 to 2.8336 | pass | extracted pb_core |
+| wake | at most 50 us | 35.1486 us (at most 50) at ss_cold; 3 values from 21.873 to 35.149 | pass | extracted pb_core |
+| charge_on | -1 to 1 nC | 0.00135108 nC (at least -1, at most 1) at tt; 3 values from 0.0012194 to 0.0013511 | pass | extracted pb_core |
+| charge_off | -1 to 1 nC | 0.000894592 nC (at least -1, at most 1) at ss_cold; 3 values from 0.00059266 to 0.00089459 | pass | extracted pb_core |
+| buf_pm | at least 45 deg | 62.2895 deg (at least 45) at ff_hot; 3 values from 62.289 to 63.621 | pass | extracted pb_core |
+| amp_pm | at least 45 deg | 75.9448 deg (at least 45) at ff_hot; 3 values from 75.945 to 77.828 | pass | extracted pb_core |
+| loop_pm | at least 45 deg | 70.9915 deg (at least 45) at ff_hot; 3 values from 70.992 to 72.306 | pass | extracted pb_core |
+| startup | at most 20 us | 2.85113 us (at most 20) at ss_cold; 3 values from 2.2249 to 2.8511 | pass | extracted pb_core |
+| model_err | -5 to 5 mV | 0.121299 mV (at least -5, at most 5) at ff_hot; 3 values from 0.018486 to 0.1213 | pass | model |
+| longrun | at most 100 mV | 69.4898 mV (at most 100) at ss_cold; 3 values from 66.622 to 69.49 | pass | model |
+| vddl_loss | at most 100 nA | 2.64766 nA (at most 100) at ff_hot temp=70; 3 values from 0.81196 to 2.6477 | pass | extracted pb_core |
+| vdd_ramp | at most 100 nA | 2.59722 nA (at most 100) at ff_hot temp=70; 3 values from 0.77078 to 2.5972 | pass | extracted pb_core |
+| vdd_on | -1 to 1 nC | -0.00115828 nC (at least -1, at most 1) at ss_cold; 3 values from -0.0011583 to -0.00095842 | pass | extracted pb_core |
+| settle_en_toggle | at most 8 ms | 5.47378 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.9963 to 5.4738 | pass | extracted pb_core |
+| window_hi_mc_5v5 | 25 to 65 mV | 56.0637 mV (at least 25, at most 65) at ss_cold vdd=5.5 sample 37; 40 values from 47.787 to 56.064 | pass | extracted pb_core |
+| window_lo_mc_4v5 | 25 to 65 mV | 34.9824 mV (at least 25, at most 65) at ff_hot vdd=4.5 sample 34; 40 values from 34.982 to 42.928 | pass | extracted pb_core |
+| wake_mc | at most 50 us | 43.1339 us (at most 50) at ss_cold sample 3; 10 values from 30.691 to 43.134 | pass | extracted pb_core |
+| leak_mc | -2 to 2 nA | 0.781995 nA (at least -2, at most 2) at ff_hot sample 34; 40 values from -0.71432 to 0.78199 | pass | extracted pb_core |
+| settle_6ms | at most 6 ms | 5.23953 ms (at most 6) at ss_cold vdl0=0.2; 6 values from 4.781 to 5.2395 | pass (stretch) | extracted pb_core |
+| charge_on_0p2 | -0.2 to 0.2 nC | 0.00135108 nC (at least -0.2, at most 0.2) at tt; 3 values from 0.0012194 to 0.0013511 | pass (stretch) | extracted pb_core |
+| charge_off_0p2 | -0.2 to 0.2 nC | 0.000894592 nC (at least -0.2, at most 0.2) at ss_cold; 3 values from 0.00059266 to 0.00089459 | pass (stretch) | extracted pb_core |
+| core_pm | at least 45 deg | 69.8548 deg (at least 45) at ff_hot; 3 values from 69.855 to 77.698 | pass | extracted pb_core |
 
 In padbalancer: extracted pb_core; schematic pb_ls, pb_bias, pb_ota, pb_rel.
 
-One row is open, on `signoff/pending` with its reason: `wake_mc`, the wake-up over ten mismatch
-samples at ss_cold, where five samples take 52 to 58 us against 50 us. After the wake clamp
-opens, VO has to move by the amplifier's offset times the noise gain, and that settling plus
-VREF's own wake-up still take too long in the slowest samples (pb_core and pb_rel design notes).
-The window's edges keep 8.5 mV to their limits where the crossings meet mismatch, short of the
-10 mV the design aims at (pb_core design notes).
+`signoff/pending` is empty. The wake-up over ten mismatch samples at ss_cold (`wake_mc`) was
+the last open row. It was closed by drawing the feedback array in blocks, opening the wake clamp
+ahead of the drivers' release, halving the network's R1*C1 and doubling the amplifier's bias
+(pb_core, pb_rel and pb_bias design notes). The window's edges keep 8.5 mV to their limits where
+the crossings meet mismatch, short of the 10 mV the design aims at, which no row holds (pb_core
+design notes).
 
 The records too long for CI are in `doc/records/`: the window over 300 mismatch samples at each
 corner (`window_mc.rst`) and the model's 100,000-cycle and monophasic runs (`longrun.rst`).
