@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: fit model/padbalancer.va at this corner, check it against the transistors, run it long."""
 
-import math
 import os
 import re
 import subprocess
@@ -20,8 +19,8 @@ from model import fit  # noqa: E402
 CYCLE = 10e-3
 VDL0 = 0.2
 
-SWEEP_DECK = """\
-* model fit: electrode current against V(E), awake, a triangular sweep over +-300 mV
+# the corner's header and cells, supplies and the macro, for the fit decks below
+DECK_HEAD = """\
 .include {header}
 .include {netlist}
 .include {root}/cells/pb_vref.spice
@@ -30,7 +29,11 @@ SWEEP_DECK = """\
 Vdd vdd 0 {{vdd}}
 Vddl vddl 0 {{vddl}}
 Xdut vddl vdd 0 en e padbalancer
-Ven ensrc 0 PWL(0 0 10u 0 10.005u {{vddl}})
+"""
+
+SWEEP_DECK = """\
+* model fit: electrode current against V(E), awake, a triangular sweep over +-300 mV
+{head}Ven ensrc 0 PWL(0 0 10u 0 10.005u {{vddl}})
 Ren ensrc en 1k
 Vmid mid 0 {{vdd/2}}
 * twice the window bench's span and rate, so a core whose edges lie far out (a wrong gain) is
@@ -57,15 +60,7 @@ STEP_END = 1.2e-3
 
 LAG_DECK = """\
 * model fit: asleep, awake, then a step of x inside the window
-.include {header}
-.include {netlist}
-.include {root}/cells/pb_vref.spice
-.include {root}/cells/padbalancer.spice
-
-Vdd vdd 0 {{vdd}}
-Vddl vddl 0 {{vddl}}
-Xdut vddl vdd 0 en e padbalancer
-Ven ensrc 0 PWL(0 0 500u 0 500.005u {{vddl}})
+{head}Ven ensrc 0 PWL(0 0 500u 0 500.005u {{vddl}})
 Ren ensrc en 1k
 Vmid mid 0 {{vdd/2}}
 Ve e mid PWL(0 0 1m 0 1.001m 10m)
@@ -142,14 +137,18 @@ def start(folder, name, text):
     return process, log
 
 
-def finish(job):
-    process, log = job
-    code = process.wait()
-    log.close()
-    with open(log.name) as handle:
-        errors = [line.strip() for line in handle if re.match(r"\s*error", line, re.IGNORECASE)]
-    if code != 0 or errors:
-        raise BenchError(f"{log.name}: ngspice exit {code} {'; '.join(errors[:3])}")
+def finish(*jobs):
+    """Wait for every run, then fail on the first that exited badly or printed an error."""
+    for process, log in jobs:
+        process.wait()
+        log.close()
+    for process, log in jobs:
+        with open(log.name) as handle:
+            errors = [line.strip() for line in handle
+                      if re.match(r"\s*error", line, re.IGNORECASE)]
+        if process.returncode != 0 or errors:
+            raise BenchError(f"{log.name}: ngspice exit {process.returncode} "
+                             f"{'; '.join(errors[:3])}")
 
 
 def compile_model(folder):
@@ -161,9 +160,9 @@ def compile_model(folder):
     return osdi
 
 
-def read_fit(window_folder, lag_folder):
+def read_fit(sweep_folder, lag_folder):
     """Both drivers from the triangular sweep, the loop and the supply currents from the step run."""
-    table = measure.read_table(os.path.join(window_folder, "sweep.dat"), ["time", "x", "isink"])
+    table = measure.read_table(os.path.join(sweep_folder, "sweep.dat"), ["time", "x", "isink"])
     upper, lower = fit.fit_window(*fit.static_sweep(table["x"], table["isink"]))
 
     table = measure.read_table(os.path.join(lag_folder, "lag.dat"), ["time", "x", "isink", "vo", "idd"])
@@ -252,23 +251,21 @@ def main():
         corner = corner_lines(header)
 
         # transistors: the fit runs, the wake-up and one gap from +200 mV, side by side
-        window_folder = os.path.join(folder, "sweep")
+        sweep_folder = os.path.join(folder, "sweep")
         lag_folder = os.path.join(folder, "lag")
         wake_folder = os.path.join(folder, "wake")
         gap_folder = os.path.join(folder, "gap")
-        jobs = [
-            start(window_folder, "sweep", SWEEP_DECK.format(header=header, netlist=netlist,
-                                                            root=ROOT)),
-            start(lag_folder, "lag", LAG_DECK.format(header=header, netlist=netlist, root=ROOT)),
+        head = DECK_HEAD.format(header=header, netlist=netlist, root=ROOT)
+        finish(
+            start(sweep_folder, "sweep", SWEEP_DECK.format(head=head)),
+            start(lag_folder, "lag", LAG_DECK.format(head=head)),
             start(wake_folder, "wake", transistor_deck(
                 os.path.join(ROOT, "benches", "wake.sp"), header, netlist)),
             start(gap_folder, "gap", transistor_deck(
                 os.path.join(ROOT, "benches", "gap.sp"), header, netlist,
                 [f".param vdl0={VDL0}"])),
-        ]
-        for job in jobs:
-            finish(job)
-        fitted = read_fit(window_folder, lag_folder)
+        )
+        fitted = read_fit(sweep_folder, lag_folder)
         wake = measure.wake(wake_folder)["wake_us"] * 1e-6
         transistor = gap_figures(gap_folder)
         card = model_card(fitted, wake)

@@ -239,11 +239,13 @@ def si(text):
     return float(text[:-1]) * scale[text[-1]]
 
 
-def run_name(folder, report):
+def run_name(folder):
+    """When the run ended, and the commit of the checkout that holds it (build/signoff/NAME)."""
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(folder, "report.json")),
                                             datetime.timezone.utc)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    checkout = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(folder))))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=checkout,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
     return stamp, commit
 
 
@@ -251,7 +253,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("signoff", nargs="?", default=os.path.join(ROOT, "build", "signoff"),
                         help="folder holding the sign-off run's padbalancer and pb_core reports")
-    parser.add_argument("--commit", help="the commit the run was made on, if not HEAD")
+    parser.add_argument("--commit", help="the commit the run was made on, where its checkout is gone")
     args = parser.parse_args()
     folder = os.path.join(args.signoff, "padbalancer")
     with open(os.path.join(folder, "report.json")) as handle:
@@ -265,7 +267,7 @@ def main():
     verdicts.update(verdicts_of(core_report))
     rows = rows_of(CONFIG) + [dict(row, cell="pb_core") for row in rows_of(CORE_CONFIG)
                               if row["name"] not in {r["name"] for r in rows_of(CONFIG)}]
-    stamp, commit = run_name(folder, report)
+    stamp, commit = run_name(folder)
     commit = args.commit or commit
 
     plots = [plot_window(folder), plot_cycle(folder), plot_wake(folder), plot_longrun(folder)]
@@ -274,11 +276,6 @@ def main():
     core_area = core_report["figures"]["pb_core.area_um2"]
     estimates = {cell: block_area(cell) for cell in BLOCKS}
     total = core_area + sum(estimates.values())
-
-    def value(row, corner=None):
-        entries = values.get(row, [])
-        chosen = [v for where, v in entries if corner is None or where.split()[0] == corner]
-        return chosen
 
     text = []
     add = text.extend
@@ -389,14 +386,14 @@ def main():
         "   * - block",
         "     - area (um2)",
         "     - how",
-        f"   * - pb_core",
+        "   * - pb_core",
         f"     - {core_area:,.0f}",
-        f"     - drawn, LVS area of ``build/gds/pb_core.gds``",
+        "     - drawn, LVS area of ``build/gds/pb_core.gds``",
     ])
     for cell, area in estimates.items():
         add([f"   * - {cell}", f"     - {area:,.0f}",
              f"     - estimate: devices' area times {AREA_FACTOR:g}"])
-    add([f"   * - macro", f"     - {total:,.0f}", "     - sum, an estimate until every block is drawn",
+    add(["   * - macro", f"     - {total:,.0f}", "     - sum, an estimate until every block is drawn",
          "", ".. image:: pb_core_layout.png", "   :alt: pb_core layout", ""])
     add([
         "Curves",

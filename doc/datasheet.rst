@@ -1,8 +1,8 @@
 padbalancer datasheet
 =====================
 
-.. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 02:26 UTC
-   on commit 71fb62b (padbalancer verdict PASS, pb_core verdict PASS). Do not edit it by hand.
+.. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 02:53 UTC
+   on commit ab22feb (padbalancer verdict PASS, pb_core verdict PASS). Do not edit it by hand.
 
 padbalancer is an inter-pulse charge control (IPCC) macro for an implantable neural
 stimulator in SKY130. After every biphasic pulse it pulls the voltage left on the

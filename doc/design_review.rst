@@ -99,7 +99,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - The long-run deck sets its own maximum step.
      - ``benches/longrun.sp`` runs with a 10 ms print step under ``.options interp`` and a
        50 us maximum step, one point a gap. The ``model`` bench prints its run time
-       (``longrun_s``), 6 to 19 s for 1000 cycles at the three corners.
+       (``longrun_s``), 7.8 to 8.5 s for 1000 cycles at the three corners in the sign-off run
+       on commit ab22feb.
    * - S1
      - With R1 of 1 MOhm, ordinary mismatch of the two OTAs and the divider puts about 40 % of
        parts over the 2 nA zero-residue current at ff_hot, while the nominal sample passes.

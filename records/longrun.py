@@ -16,7 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import model_bench  # noqa: E402
-from provenance import tree_state  # noqa: E402
+from record import tree_state, write_record  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 OUT = os.path.join(ROOT, "build", "records", "longrun")
@@ -118,11 +118,7 @@ def write(results, failures, cycles, monophasic_cycles, command, started, finish
         lines += ["Runs that failed:", ""]
         lines += [f"* {corner}: {error}" for corner, error in failures.items()]
         lines += [""]
-    path = os.path.join(ROOT, "doc", "records", "longrun.rst")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
-    return path
+    return write_record("longrun", lines)
 
 
 def main():

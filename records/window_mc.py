@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from provenance import tree_state
+from record import tree_state, write_record
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "records/window_mc.toml"
@@ -109,11 +109,7 @@ def write(samples, command, result, values, nominal, started, finished, commit):
         f"``signoff sim`` exited with {result[0]}, and its last line was"
     lines += [ending[0].upper() + ending[1:] + ":", "",
               "::", "", "   " + (result[1].strip().splitlines() or ["(none)"])[-1], ""]
-    path = os.path.join(ROOT, "doc", "records", "window_mc.rst")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
-    return path
+    return write_record("window_mc", lines)
 
 
 def main():

@@ -84,6 +84,9 @@ the bench), slews down, undershoots to about 1.0 V and is within 0.2 mV only abo
 EN at ss_cold. The timer runs about twice as fast at ff_hot as at ss_cold (PASS above), and a
 clamp opened into a ringing VREF rails the amplifier, which then hands the rail to the drivers
 at PASS. An earlier threshold at ss_cold therefore needs a faster VREF wake at ff_hot first.
+The table is from the core before C1 and CF moved to the smaller MIM unit and the amplifier's
+bias doubled, which closed the wake-up over mismatch without moving this threshold (pb_core
+design notes).
 
 At ff_hot the clamp now opens before VO has settled on its offset, and VO then takes about 6 us
 after PASS to come within 10 mV, so the nominal ff_hot wake-up went from 16.7 to 23.4 us.

@@ -1,4 +1,4 @@
-"""The commit a record is made on."""
+"""What every record shares: the commit it is made on and where it is written."""
 
 import os
 import subprocess
@@ -14,3 +14,12 @@ def tree_state():
                             "model", "signoff", "records"], cwd=ROOT, capture_output=True,
                            text=True).stdout.strip()
     return commit + (" with uncommitted changes" if dirty else "")
+
+
+def write_record(name, lines):
+    """Write doc/records/NAME.rst and return its path."""
+    path = os.path.join(ROOT, "doc", "records", f"{name}.rst")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    return path

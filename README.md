@@ -46,9 +46,9 @@ sign-off bench simulates that core as extracted from its layout.
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-21 02:26 UTC on commit 71fb62b, made
+The figures below come from the sign-off run of 2026-12-21 02:53 UTC on commit ab22feb, made
 by `.ci/run` in a clean clone (`signoff run signoff/padbalancer.toml`, verdict SIGNOFF PASS in
-1150 s with the long-run record running beside it, and `signoff run signoff/pb_core.toml`, verdict SIGNOFF PASS), and the table is written
+843 s, and `signoff run signoff/pb_core.toml`, verdict SIGNOFF PASS), and the table is written
 from their `report.json` by `doc/results_table.py`. The datasheet, `doc/datasheet.rst`, comes
 from the same run. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, high R and C) and ff_hot
 (5.5 V, 70 C, low R and C). Each result is the worst value over the row's corners and samples,
