@@ -4,7 +4,9 @@
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
-Xdut vddl vdd 0 en e padbalancer
+Xdut vddl vdd 0 en e 0 0 0 ioc padbalancer
+* track off: OCEN, SMP and RST low, IOC held at the stimulator's bias node
+Vioc ioc 0 0.9
 
 * high from the gap's start, low again from 2.0 ms to 2.2 ms
 Ven ensrc 0 PWL(0 0 210u 0 210.005u {vddl} 2m {vddl} 2.000005m 0 2.2m 0 2.200005m {vddl})

@@ -4,7 +4,9 @@
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
-Xdut vddl vdd 0 en e padbalancer
+Xdut vddl vdd 0 en e 0 0 0 ioc padbalancer
+* track off: OCEN, SMP and RST low, IOC held at the stimulator's bias node
+Vioc ioc 0 0.9
 
 * enable from the stimulator: low through the pulse, high from the gap's start
 Ven ensrc 0 PWL(0 0 210u 0 210.005u {vddl})

@@ -28,7 +28,8 @@ DECK_HEAD = """\
 
 Vdd vdd 0 {{vdd}}
 Vddl vddl 0 {{vddl}}
-Xdut vddl vdd 0 en e padbalancer
+Xdut vddl vdd 0 en e 0 0 0 ioc padbalancer
+Vioc ioc 0 0.9
 """
 
 SWEEP_DECK = """\
@@ -113,7 +114,8 @@ def model_deck(path, corner, card, osdi, extra=()):
             continue
         match = re.match(r"^[XN]dut\s+(.*?)\s+(padbalancer|pbmodel)\s*$", line, re.IGNORECASE)
         if match:
-            line = f"Ndut {match.group(1)} pbmodel"
+            # the model has the IPCC's five pins; the track's pins stay with their sources
+            line = f"Ndut {' '.join(match.group(1).split()[:5])} pbmodel"
             replaced += 1
         if lowered.startswith("wrdata"):
             # the model has no inner nodes

@@ -4,7 +4,9 @@
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
-Xdut vddl vdd 0 en e padbalancer
+Xdut vddl vdd 0 en e 0 0 0 ioc padbalancer
+* track off: OCEN, SMP and RST low, IOC held at the stimulator's bias node
+Vioc ioc 0 0.9
 
 * DC value for the operating point, PWL from sleep for the transient
 Ven ensrc 0 DC {vddl} PWL(0 0 20u 0 20.005u {vddl})

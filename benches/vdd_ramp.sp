@@ -4,7 +4,9 @@
 
 Vdd vdd 0 PWL(0 0 10u 0 20u {vdd})
 Vddl vddl 0 0
-Xdut vddl vdd 0 en epin padbalancer
+Xdut vddl vdd 0 en epin 0 0 0 ioc padbalancer
+* track off: OCEN, SMP and RST low, IOC held at the stimulator's bias node
+Vioc ioc 0 0.9
 * the macro's own current into the electrode
 Vsense epin e 0
 Ren 0 en 1k

@@ -1,5 +1,5 @@
 * padbalancer: inter-pulse charge control macro, top level
-.subckt padbalancer VDDL VDD VSS EN E
+.subckt padbalancer VDDL VDD VSS EN E OCEN SMP RST IOC
 XLS VDDL VDD VSS EN en5 en5b pb_ls
 XBIAS VDD VSS en5 en5b ibref ibamp ibdrv pb_bias
 XVREF VDD VSS en5 en5b ibref vref vref pb_vref
