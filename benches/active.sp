@@ -4,9 +4,15 @@
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
-Xdut vddl vdd 0 en epin 0 0 0 ioc padbalancer
-* track off: OCEN, SMP and RST low, IOC held at the stimulator's bias node
+.param ocen=0
+Xdut vddl vdd 0 en epin ocen smp 0 ioc padbalancer
+* ocen = 1 runs the track: OCEN high and SMP high from 300 us, so the
+* averaging window sees the integrator running
 Vioc ioc 0 0.9
+Vocen ocensrc 0 {ocen*vddl}
+Rocen ocensrc ocen 1k
+Vsmp smpsrc 0 PWL(0 0 300u 0 300.005u {ocen*vddl})
+Rsmp smpsrc smp 1k
 * the macro's own current into the electrode
 Vsense epin e 0
 Ven ensrc 0 PWL(0 0 10u 0 10.005u {vddl})

@@ -4,9 +4,15 @@
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
-Xdut vddl vdd 0 en e 0 0 0 ioc padbalancer
-* track off: OCEN, SMP and RST low, IOC held at the stimulator's bias node
+.param ocen=0
+Xdut vddl vdd 0 en e ocen smp 0 ioc padbalancer
+* ocen = 1 runs the track: OCEN high and SMP high for the first
+* 300 us of the gap
 Vioc ioc 0 0.9
+Vocen ocensrc 0 {ocen*vddl}
+Rocen ocensrc ocen 1k
+Vsmp smpsrc 0 PWL(0 0 210u 0 210.005u {ocen*vddl} 510u {ocen*vddl} 510.005u 0)
+Rsmp smpsrc smp 1k
 
 * enable from the stimulator: low through the pulse, high from the gap's start
 Ven ensrc 0 PWL(0 0 210u 0 210.005u {vddl})

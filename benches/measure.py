@@ -61,6 +61,16 @@ def crossing(t, v, level, rising=True, after=None):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
 
 
+def crossings(t, v, level):
+    """Every rising crossing of level, in order."""
+    above = v >= level
+    found = []
+    for k in np.nonzero(~above[:-1] & above[1:])[0]:
+        a, b = v[k] - level, v[k + 1] - level
+        found.append(t[k] + (t[k + 1] - t[k]) * a / (a - b))
+    return found
+
+
 def value_at(t, v, when):
     if not t[0] <= when <= t[-1]:
         raise MeasureError(f"time {when:g} outside the run")
@@ -169,6 +179,21 @@ def supply(folder, name, scale, unit):
     return {f"idd_{unit}": mean_over(t, table["idd"], start, t[-1]) * scale}
 
 
+def sleep(folder):
+    """Asleep supply current, and the same less the current that IOC sources from it.
+
+    IOC sinking into the pin is not drawn from the supply, so only its sourced part is taken
+    off.
+    """
+    figures = supply(folder, "sleep", 1e9, "na")
+    table = read_table(os.path.join(folder, "sleep.dat"), ["time", "idd", "iout"])
+    t = table["time"]
+    less = table["idd"] - np.maximum(table["iout"], 0.0)
+    figures["idd_less_ioc_na"] = mean_over(t, less, t[-1] - 100e-6, t[-1]) * 1e9
+    figures["ioc_na"] = mean_over(t, table["iout"], t[-1] - 100e-6, t[-1]) * 1e9
+    return figures
+
+
 def wake(folder):
     """Wake-up time and the charge that each enable edge puts into the electrode.
 
@@ -209,22 +234,117 @@ def wake(folder):
 
 
 def vdd_on(folder):
-    """Charge into the electrode while VDD comes up with EN already high.
+    """Charge into the electrode while VDD comes up, or dips and recovers, with EN high.
 
-    The macro's pin current is integrated from the start of the ramp to 100 us after PASS
-    rises (the drivers' release), less the settled leakage over the same time. A macro whose
-    PASS never rises fails.
+    The macro's pin current is integrated from the start of the run to 100 us after the later
+    of the last PASS rising (the drivers' release) and VDD's last arrival within 1 % of its
+    final value, less the settled leakage over the same time. A macro whose PASS never rises,
+    or is low at the end, fails.
     """
     table = read_table(os.path.join(folder, "vdd_on.dat"), ["time", "pass", "imacro", "v(vdd)"])
     t = table["time"]
-    t_pass = crossing(t, table["pass"], 0.5 * table["v(vdd)"][-1], rising=True)
-    stop = t_pass + 100e-6
+    supply = table["v(vdd)"]
+    final = supply[-1]
+    if table["pass"][-1] < 0.5 * final:
+        raise MeasureError("PASS is low at the end of the run")
+    rises = crossings(t, table["pass"], 0.5 * final)
+    if not rises:
+        raise MeasureError("PASS never rises")
+    arrivals = crossings(t, supply, 0.99 * final)
+    stop = max(rises[-1], arrivals[-1] if arrivals else 0.0) + 100e-6
     if t[-1] - stop < 50e-6:
-        raise MeasureError("the run ends too soon after PASS")
+        raise MeasureError("the run ends too soon after the release")
     current = table["imacro"]
     leakage = mean_over(t, current, t[-1] - 50e-6, t[-1])
     charge = integral(t, current, t[0], stop) - leakage * (stop - t[0])
-    return {"q_nc": charge * 1e9, "t_pass_us": t_pass * 1e6}
+    return {"q_nc": charge * 1e9, "t_pass_us": rises[0] * 1e6, "releases": float(len(rises))}
+
+
+def track_cycle(path):
+    """One run of the track bench: the residue sampled, IOC over the cycle and through the pulse.
+
+    The run holds two pulses with the gap between them. IOC is read at the end of each pulse
+    (the held value the cathodic phase sees) and just before EN falls at the gap's end, and
+    the residue is averaged over the time SMP is high.
+    """
+    table = read_table(path, ["time", "iout", "residue", "v(en)", "v(smp)", "v(vddl)"])
+    t = table["time"]
+    half = 0.5 * table["v(vddl)"][0]
+    falls = [crossing(t, table["v(en)"], half, rising=False)]
+    falls.append(crossing(t, table["v(en)"], half, rising=False, after=falls[0] + 1e-6))
+    gap = crossing(t, table["v(en)"], half, rising=True, after=falls[0])
+    smp_on = crossing(t, table["v(smp)"], half, rising=True)
+    smp_off = crossing(t, table["v(smp)"], half, rising=False, after=smp_on)
+    if not falls[0] < gap < smp_on + 1e-6 < smp_off < falls[1]:
+        raise MeasureError(f"{path}: the pulses, the gap and SMP are out of order")
+    pulse_end = 210e-6
+    if t[-1] < falls[1] + pulse_end:
+        raise MeasureError(f"{path}: the run ends before the second pulse does")
+    ioc = table["iout"]
+    first = value_at(t, ioc, falls[0] + pulse_end)
+    gap_end = value_at(t, ioc, falls[1] - 1e-6)
+    second = value_at(t, ioc, falls[1] + pulse_end)
+    return {"residue": mean_over(t, table["residue"], smp_on, smp_off),
+            "change": second - first, "hold": second - gap_end}
+
+
+def track(folder):
+    """Gain, null and hold of the track from one sample at a positive and a negative residue.
+
+    The gain is the difference of the two changes of IOC over the cycle divided by the
+    difference of the two residues, in nA per mV per cycle. The null is the residue at which
+    that straight line gives no change. The hold is the larger, by magnitude, of the two runs'
+    changes of IOC from the gap's end to the end of the next pulse.
+    """
+    plus = track_cycle(os.path.join(folder, "track_pos.dat"))
+    minus = track_cycle(os.path.join(folder, "track_neg.dat"))
+    span = plus["residue"] - minus["residue"]
+    if span < 10e-3:
+        raise MeasureError(f"the two residues are only {span * 1e3:.3g} mV apart")
+    gain = (plus["change"] - minus["change"]) / span
+    if gain <= 0:
+        raise MeasureError("IOC moves against the residue")
+    null = plus["residue"] - plus["change"] / gain
+    hold = max(plus["hold"], minus["hold"], key=abs)
+    return {"gain_na_mv": gain * 1e9 * 1e-3, "null_mv": null * 1e3, "hold_na": hold * 1e9,
+            "change_pos_na": plus["change"] * 1e9, "change_neg_na": minus["change"] * 1e9,
+            "residue_pos_mv": plus["residue"] * 1e3, "residue_neg_mv": minus["residue"] * 1e3}
+
+
+def ioc_fs(folder):
+    """IOC at full correction on the side the deck chose, as a magnitude on that side.
+
+    A current of the wrong sign reads negative, so it fails a lower limit.
+    """
+    table = read_table(os.path.join(folder, "ioc_fs.dat"), ["time", "iout", "v(side)"])
+    t = table["time"]
+    side = table["v(side)"][-1]
+    if abs(abs(side) - 1) > 1e-6:
+        raise MeasureError(f"the side is {side:g}, not 1 or -1")
+    return {"ioc_na": side * mean_over(t, table["iout"], t[-1] - 50e-6, t[-1]) * 1e9}
+
+
+def smp(folder):
+    """Charge into the electrode at each SMP edge, less the leakage of the settled macro.
+
+    The macro's pin current is integrated from 1 us before each edge to 50 us after it. The
+    leakage is the mean over the last 100 us, after SMP has fallen.
+    """
+    table = read_table(os.path.join(folder, "smp.dat"), ["time", "v(smp)", "imacro", "v(vddl)"])
+    t = table["time"]
+    half = 0.5 * table["v(vddl)"][0]
+    rise = crossing(t, table["v(smp)"], half, rising=True)
+    fall = crossing(t, table["v(smp)"], half, rising=False, after=rise)
+    span = 50e-6
+    if fall - rise < 2 * span or t[-1] - 100e-6 < fall + span:
+        raise MeasureError("the run is too short around the SMP edges")
+    current = table["imacro"]
+    leakage = mean_over(t, current, t[-1] - 100e-6, t[-1])
+
+    def charge(edge):
+        return integral(t, current, edge - 1e-6, edge + span) - leakage * (span + 1e-6)
+
+    return {"q_rise_nc": charge(rise) * 1e9, "q_fall_nc": charge(fall) * 1e9}
 
 
 def integral(t, v, start, stop):
@@ -357,7 +477,7 @@ BENCHES = {
     "window": window,
     "leak": leak,
     "active": lambda folder: supply(folder, "active", 1e6, "ua"),
-    "sleep": lambda folder: supply(folder, "sleep", 1e9, "na"),
+    "sleep": sleep,
     "vddl_loss": lambda folder: supply(folder, "vddl_loss", 1e9, "na"),
     "vdd_ramp": lambda folder: supply(folder, "vdd_ramp", 1e9, "na"),
     "wake": wake,
@@ -370,6 +490,9 @@ BENCHES = {
     "startup": startup,
     "vdd_on": vdd_on,
     "core_stb": lambda folder: stb(folder, "core_stb"),
+    "track": track,
+    "ioc_fs": ioc_fs,
+    "smp": smp,
 }
 
 

@@ -235,6 +235,43 @@ def test_vdd_on_without_release_fails(tmp_path):
         measure.vdd_on(str(tmp_path))
 
 
+def dip_table(path, release_again, charge_at, charge, leakage=1e-9):
+    """VDD up by 20 us, down to 3 V from 300 to 310 us, back from 410 to 420 us."""
+    t = np.linspace(0, 700e-6, 70001)
+    vdd = np.interp(t, [0, 10e-6, 20e-6, 300e-6, 310e-6, 410e-6, 420e-6, 700e-6],
+                    [0, 0, 5.0, 5.0, 3.0, 3.0, 5.0, 5.0])
+    high = t >= 40e-6
+    if release_again is not None:
+        high &= (t < 305e-6) | (t >= release_again)
+    imacro = np.full_like(t, leakage)
+    imacro += np.where((t >= charge_at) & (t < charge_at + 2e-6), charge / 2e-6, 0.0)
+    write_table(path, {"time": t, "pass": np.where(high, vdd, 0.0), "imacro": imacro,
+                       "v(vdd)": vdd})
+
+
+def test_vdd_on_dip_counts_charge_until_the_last_release(tmp_path):
+    # the drivers park in the dip and are released again at 480 us; the charge at 560 us
+    # falls within 100 us of that release and counts
+    dip_table(tmp_path / "vdd_on.dat", 480e-6, 560e-6, 0.7e-9)
+    figures = measure.vdd_on(str(tmp_path))
+    assert figures["q_nc"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["releases"] == 2
+
+
+def test_vdd_on_dip_counts_charge_after_the_supply_returns(tmp_path):
+    # no second release: the window runs to 100 us after VDD is back, so 500 us counts
+    dip_table(tmp_path / "vdd_on.dat", None, 500e-6, -0.9e-9)
+    figures = measure.vdd_on(str(tmp_path))
+    assert figures["q_nc"] == pytest.approx(-0.9, abs=1e-3)
+    assert figures["releases"] == 1
+
+
+def test_vdd_on_parked_at_the_end_fails(tmp_path):
+    dip_table(tmp_path / "vdd_on.dat", 1.0, 500e-6, 0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.vdd_on(str(tmp_path))
+
+
 # loop gain
 
 def two_pole(freq, dc_gain, pole1, pole2):
