@@ -19,7 +19,8 @@ CORNERS = {
 }
 
 # leaf cells first, then the levels that instantiate them
-CELLS = ["pb_ls", "pb_bias", "pb_ota", "pb_rel", "pb_core", "pb_vref", "padbalancer"]
+CELLS = ["pb_ls", "pb_ls_static", "pb_bias", "pb_ota", "pb_rel", "pb_core", "pb_smp", "pb_pi", "pb_ioc",
+         "pb_vref", "padbalancer"]
 
 
 def fail(message):

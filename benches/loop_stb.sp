@@ -5,12 +5,32 @@
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 XLS vddl vdd 0 en en5 en5b pb_ls
-XBIAS vdd 0 en5 en5b ibref ibamp ibdrv pb_bias
-XVREF vdd 0 en5 en5b ibref vref vref pb_vref
-XREL vdd 0 en5 ibdrv eng engb pass passb park parkb pb_rel
+XBIAS vdd 0 en5 en5b ibref ibamp ibdrv ibpi ibioc oc5b pb_bias
+XVREF vdd 0 en5 en5b ibref vref vref mid pb_vref
+XREL vdd 0 en5 ibdrv eng engb pass passb park parkb vref mid pb_rel
 XCORE vdd 0 e vref vo vof ibamp eng engb pass passb park parkb pb_core
+* the track, with OCEN, SMP and RST low
+XLSOC vddl vdd 0 0 oc5 oc5b pb_ls_static
+XLSSMP vddl vdd 0 0 smp5 smp5b pb_ls
+XLSRST vddl vdd 0 0 rst5 rst5b pb_ls
+XSMP vdd 0 e vref smp5 pass passb oc5 sw5 sw5b pr5 pr5b smpout pb_smp
+XPI vdd 0 smpout vref sw5 sw5b pr5 pr5b rst5 rst5b ibpi vint vp pb_pi
+XIOC vdd 0 vp vref ibioc en5 en5b oc5 oc5b ioc pb_ioc
+Vioc ioc 0 0.9
 CWVREF vref 0 30f
 CWE e 0 50f
+CWVREFT vref 0 20f
+CWSMPOUT smpout 0 5f
+CWSW sw5 0 10f
+CWSWB sw5b 0 10f
+CWPR pr5 0 10f
+CWPRB pr5b 0 10f
+CWRST rst5 0 10f
+CWRSTB rst5b 0 10f
+CWOC oc5 0 20f
+CWOCB oc5b 0 20f
+CWVP vp 0 10f
+CWIOC ioc 0 20f
 VPRB vo vof DC 0 AC 1
 IPRB 0 vof DC 0 AC 0
 

@@ -199,14 +199,15 @@ def wake(folder):
 
     Wake-up counts from EN rising to the later of PASS rising (the drivers' release) and VO
     settling for good within 10 mV of its value just before EN falls, so a macro whose release
-    never comes fails. ENG opens the clamp earlier, and VO may settle before PASS. Charge is
+    never comes fails. ENG opens the clamp earlier, and VO may settle before PASS. The time
+    from PARK falling to PASS rising is the release's break before make. Charge is
     the macro's current into E integrated across each edge, less the leakage that the settled
     macro shows over the same length of time. The pin current is used rather than Cdl because
     the stimulator's last edge overlaps EN rising. The peak of that current in the 100 us
     after EN rises is printed too.
     """
     table = read_table(os.path.join(folder, "wake.dat"),
-                       ["time", "v(en)", "pass", "vo", "imacro", "v(vddl)", "v(vdd)"])
+                       ["time", "v(en)", "pass", "park", "vo", "imacro", "v(vddl)", "v(vdd)"])
     t = table["time"]
     half = 0.5 * table["v(vddl)"][0]
     t_on = crossing(t, table["v(en)"], half, rising=True)
@@ -214,6 +215,8 @@ def wake(folder):
     t_pass = crossing(t, table["pass"], 0.5 * table["v(vdd)"][0], rising=True, after=t_on)
     if t_pass > t_off:
         raise MeasureError("PASS did not rise while EN was high")
+    # break before make: PARK lets go of the gates before PASS joins them to VO
+    t_park = crossing(t, table["park"], 0.5 * table["v(vdd)"][0], rising=False, after=t_on)
     final = value_at(t, table["vo"], t_off - 1e-6)
     settled = last_outside(t, table["vo"], final, WAKE_BAND, t_on, t_off - 1e-6)
     wake_time = max(settled, t_pass) - t_on
@@ -228,7 +231,8 @@ def wake(folder):
         return integral(t, current, start - 1e-6, start + span) - leakage * (span + 1e-6)
 
     awake = (t >= t_on) & (t <= t_on + span)
-    return {"wake_us": wake_time * 1e6, "q_on_nc": charge(t_on) * 1e9,
+    return {"wake_us": wake_time * 1e6, "bbm_ns": (t_pass - t_park) * 1e9,
+            "q_on_nc": charge(t_on) * 1e9,
             "q_off_nc": charge(t_off) * 1e9,
             "ipeak_on_ua": float(np.max(np.abs(current[awake]))) * 1e6}
 

@@ -27,8 +27,9 @@ set wr_singlescale
 set wr_vecnames
 tran 0.1u 870u 0 0.5u
 let pass = v(xdut.pass)
+let park = v(xdut.park)
 let vo = v(xdut.vo)
 let imacro = i(Vsense)
-wrdata wake.dat v(en) pass vo imacro v(vddl) v(vdd)
+wrdata wake.dat v(en) pass park vo imacro v(vddl) v(vdd)
 .endc
 .end

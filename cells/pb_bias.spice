@@ -1,5 +1,5 @@
-* pb_bias: beta-multiplier bias with start-up, 250 nA sourcing outputs and 500 nA for the amplifier
-.subckt pb_bias VDD VSS EN5 EN5B IBREF IBAMP IBDRV
+* pb_bias: beta-multiplier bias with start-up, sourcing 250 nA, 500 nA (amplifier) and 50 nA (track)
+.subckt pb_bias VDD VSS EN5 EN5B IBREF IBAMP IBDRV IBPI IBIOC OC5B
 
 * beta multiplier, 2 x 90 nA at tt
 * Units are repeated with m=, which gives one mismatch draw per instance, so mismatch runs
@@ -62,6 +62,16 @@ XMAMPC IBAMP vcp pamp VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.1
 XMDRV pdrv vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
 XMDRVC IBDRV vcp pdrv VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
 
+* track outputs, one unit each
+* The series switch opens with OC5B, so the track's blocks get nothing outside twin-track
+* mode even while awake. L=1 against GIDL, it holds VDD to an output pulled to VSS.
+XMPI ppi vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPIC cpi vcp ppi VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPIS IBPI OC5B cpi VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIOC pioc vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIOCC cioc vcp pioc VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIOCS IBIOC OC5B cioc VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * sleep switches
 * small, L=1 against GIDL
 XMS1 vbp EN5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -71,6 +81,10 @@ XMS4 vbn EN5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 p
 XMS5 IBREF EN5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMS6 IBAMP EN5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMS7 IBDRV EN5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS8 IBPI EN5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS9 IBIOC EN5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS10 IBPI OC5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS11 IBIOC OC5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * start-up
 * kick is precharged to VDD in sleep and floats high after EN5 rises, so XMU2 and XMU3 pull

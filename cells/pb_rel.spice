@@ -1,5 +1,5 @@
 * pb_rel: release timer and break-before-make gate control for the core
-.subckt pb_rel VDD VSS EN5 IB ENG ENGB PASS PASSB PARK PARKB
+.subckt pb_rel VDD VSS EN5 IB ENG ENGB PASS PASSB PARK PARKB VREF MID
 
 * release delay: IB pulls ct down from VDD, REL rises when ct crosses the inverter threshold
 * The bias start-up sends some 20 uA down IB for about a microsecond, which would empty CT at
@@ -21,10 +21,40 @@ XCFI ibf VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 m=1
 * half the diode
 XMD ct ibf VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR ct EN5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.6 pF, REL about 20 us after the bias at tt
+* 0.45 pF, REL about 20 us after VREF is ready at tt
 * CT is returned to VDD, not VSS, so ct rises with the supply and a power-up with EN
 * already high waits for the bias like a wake.
-XCT ct VDD sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 m=1
+XCT ct VDD sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
+
+* reference ready
+* The timer counts only while VREF sits within about 45 mV of the divider's MID, and XRH holds
+* ct at VDD otherwise. On a slow supply ramp VREF stays near VDD until its buffer has headroom,
+* and after a wake VREF rings for up to 20 us, so neither the ramp's rate nor the timer alone
+* can say when the amplifier may take over. A dip of the supply that moves VREF off MID parks
+* the drivers again. Each pair is skewed 1:4, an offset of n*UT*ln(4) in weak inversion, one
+* pair for each side of the window.
+* VREF too high: VREF side small
+XHT th IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XH1 okh VREF th VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH2 dh MID th VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP2 dh dh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHP1 okh dh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VREF too low: VREF side large
+XLT tl IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL1 dl VREF tl VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2 okl MID tl VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP1 dl dl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP2 okl dl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RDY = okh and okl
+* long devices, the inputs move slowly
+XRA1 nrdy okh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRA2 nrdy okl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRA3 nrdy okh nrd VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRA4 nrd okl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRI1 rdy nrdy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRI2 rdy nrdy VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* outruns the timer's sink by a factor of ten and more
+XRH ct rdy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * late threshold, REL
 * long first inverter limits crowbar current on the slow ramp
@@ -57,13 +87,17 @@ XGE5 ENGB ENG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=
 XGE6 ENGB ENG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * break before make
-* REL lifts the park at once and the pass switches follow RELD about 0.3 us later, so the parked
-* gates' charge lands on VOF, which is joined to VO at the top and already driven. Going to sleep
-* the pass switches open first and the park follows RELD.
-* slow inverter into 50 fF sets the delay
+* REL lifts the park at once and the pass switches follow RELD about 0.5 us later, so the
+* parked gates' charge lands on VOF, which is joined to VO at the top and already driven.
+* RELDB is discharged through XD1S, starved from the timer's filtered bias, so the delay holds
+* at every corner rather than following the inverters' skew. Going to sleep the pass switches
+* open first and the park follows RELD through the unstarved pull-up.
 XD1P reldb rel VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD1N reldb rel VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCD reldb VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XD1N reldb rel dstarve VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 250 nA, a copy of the timer's diode
+XD1S dstarve ibf VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 18 fF
+XCD reldb VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 XD2P reld reldb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2N reld reldb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,6 +1,6 @@
 * pb_vref: switched res_high_po divider buffered to VREF by a unity-gain pb_ota
 
-.subckt pb_vref VDD VSS EN5 EN5B IB VREF VREFS
+.subckt pb_vref VDD VSS EN5 EN5B IB VREF VREFS MID
 
 * Only the top of the divider is switched, so MID rests at VSS in sleep rather
 * than floating. The switch's 0.5 kOhm skews MID by -0.12 mV at every corner.

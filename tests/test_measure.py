@@ -164,18 +164,21 @@ def test_leak_sign_kept(tmp_path):
 
 # wake
 
-def wake_table(path, t_pass, tau, q_on=0.0, q_off=0.0, pass_rises=True, leakage=0.0):
+def wake_table(path, t_pass, tau, q_on=0.0, q_off=0.0, pass_rises=True, leakage=0.0,
+               park_lead=0.5e-6):
     t = np.linspace(0, 870e-6, 87001)
     t_on, t_off = 220e-6, 720e-6
     en = np.where((t >= t_on) & (t < t_off), 1.8, 0.0)
     release = np.where((t >= t_pass) & (t < t_off) & pass_rises, 5.0, 0.0)
+    park = np.where((t >= t_pass - park_lead) & (t < t_off + 0.5e-6) & pass_rises, 0.0, 5.0)
     vo = np.where(t < t_on, 2.5, 2.5 + 0.2 * np.exp(-(t - t_on) / tau))
     # each edge's charge as a 2 us square pulse of current, on a constant leakage
     imacro = np.full_like(t, leakage)
     imacro += np.where((t >= t_on + 1.005e-6) & (t < t_on + 3.005e-6), q_on / 2e-6, 0.0)
     imacro += np.where((t >= t_off + 1.005e-6) & (t < t_off + 3.005e-6), q_off / 2e-6, 0.0)
-    write_table(path, {"time": t, "v(en)": en, "pass": release, "vo": vo, "imacro": imacro,
-                       "v(vddl)": np.full_like(t, 1.8), "v(vdd)": np.full_like(t, 5.0)})
+    write_table(path, {"time": t, "v(en)": en, "pass": release, "park": park, "vo": vo,
+                       "imacro": imacro, "v(vddl)": np.full_like(t, 1.8),
+                       "v(vdd)": np.full_like(t, 5.0)})
 
 
 def test_wake_settling_known(tmp_path):
@@ -183,6 +186,17 @@ def test_wake_settling_known(tmp_path):
     wake_table(tmp_path / "wake.dat", 225e-6, tau)
     figures = measure.wake(str(tmp_path))
     assert figures["wake_us"] == pytest.approx(tau * math.log(20) * 1e6, rel=2e-2)
+
+
+@pytest.mark.parametrize("lead", [0.5e-6, 0.05e-6])
+def test_wake_break_before_make_known(tmp_path, lead):
+    wake_table(tmp_path / "wake.dat", 260e-6, 1e-6, park_lead=lead)
+    assert measure.wake(str(tmp_path))["bbm_ns"] == pytest.approx(lead * 1e9, abs=0.05)
+
+
+def test_wake_make_before_break_reads_negative(tmp_path):
+    wake_table(tmp_path / "wake.dat", 260e-6, 1e-6, park_lead=-0.2e-6)
+    assert measure.wake(str(tmp_path))["bbm_ns"] == pytest.approx(-200.0, abs=0.05)
 
 
 def test_wake_counts_from_release(tmp_path):

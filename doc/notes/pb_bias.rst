@@ -42,3 +42,26 @@ supply current asleep at ff_hot is 2.83 nA against 2.80 nA (``signoff sim
 signoff/padbalancer.toml active --corner tt`` and ``sleep --corner ff_hot``). The larger bias
 surge raises the peak electrode current at wake from about 17 uA to between 34 and 52 uA over
 the three corners, for about 20 ns, while the charge per edge stays below 1.4 pC.
+
+Outputs for the track
+---------------------
+
+IBPI (pb_pi) and IBIOC (pb_ioc) are one output unit each, built like the others with a cascode,
+plus a series pfet gated by OC5B and two pull-downs to VSS, one on EN5B and one on OC5B. So the
+track's blocks get current only while the macro is awake in twin-track mode, and their bias
+pins rest at VSS otherwise. The series switch has L = 1 um because it holds VDD from gate to
+drain whenever OCEN is low.
+
+=========================  =======  =======  =======
+figure                     tt       ss_cold  ff_hot
+=========================  =======  =======  =======
+IBPI and IBIOC, each (nA)  45.0     37.1     60.1
+=========================  =======  =======  =======
+
+These come from a block testbench outside the repository (output at 0.6 V, 2026-12-21). With
+OC5B high the supply falls by the two outputs (90 nA at tt).
+
+The two new units load vbp and vcp like two more outputs, which slows the start-up with OCEN
+low from 2.59 to 2.81 us at tt and to 3.14 us at ss_cold, against 2.85 us before
+(``signoff sim signoff/padbalancer.toml startup --corner tt`` and ``--corner ss_cold``, run
+2026-12-21 on the top with the track).
