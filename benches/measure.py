@@ -306,13 +306,15 @@ def track(folder):
     if span < 10e-3:
         raise MeasureError(f"the two residues are only {span * 1e3:.3g} mV apart")
     gain = (plus["change"] - minus["change"]) / span
-    if gain <= 0:
-        raise MeasureError("IOC moves against the residue")
-    null = plus["residue"] - plus["change"] / gain
     hold = max(plus["hold"], minus["hold"], key=abs)
-    return {"gain_na_mv": gain * 1e9 * 1e-3, "null_mv": null * 1e3, "hold_na": hold * 1e9,
-            "change_pos_na": plus["change"] * 1e9, "change_neg_na": minus["change"] * 1e9,
-            "residue_pos_mv": plus["residue"] * 1e3, "residue_neg_mv": minus["residue"] * 1e3}
+    figures = {"gain_na_mv": gain * 1e9 * 1e-3, "hold_na": hold * 1e9,
+               "change_pos_na": plus["change"] * 1e9, "change_neg_na": minus["change"] * 1e9,
+               "residue_pos_mv": plus["residue"] * 1e3, "residue_neg_mv": minus["residue"] * 1e3}
+    # a track whose IOC does not follow the residue has no null, and the row that reads it
+    # is left without a figure
+    if gain > 0:
+        figures["null_mv"] = (plus["residue"] - plus["change"] / gain) * 1e3
+    return figures
 
 
 def ioc_fs(folder):

@@ -37,6 +37,7 @@ Vanod anod 0 PWL(0 0 1.11m 0 1.111m 1 1.21m 1 1.211m 0 3.33m 0 3.331m 1 3.43m 1 
 Bstim ret e I = -0.8m * v(cath) * (1 + i(Vioc) / 110n) + 0.8m * v(anod)
 Rstim e ret 10Meg
 
+.options reltol=1e-3
 .tran 1u 3.44m 0 5u
 
 .control
