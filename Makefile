@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cycle test unit signoff tables crossings layout layout-plot model mc longrun datasheet clean
+.PHONY: all deps cycle test unit signoff tables crossings layout layout-plot model mc longrun twin datasheet clean
 
 all: cycle
 
@@ -54,6 +54,9 @@ mc: deps layout
 
 longrun: deps layout
 	$(PYTHON) records/longrun.py
+
+twin: deps layout
+	$(PYTHON) records/twin.py
 
 # datasheet and README table from the last `make signoff`
 datasheet: deps
