@@ -453,3 +453,112 @@ def test_startup_never_reaching_reference_reads_run_length(tmp_path):
 
 def test_main_rejects_unknown_bench(capsys):
     assert measure.main(["measure.py", "nokit"]) == 2
+
+
+# twin track
+
+def track_table(path, residue, before, after, hold=0.0):
+    """Pulses from 1.0 and 3.22 ms, the gap from 1.22 ms with SMP high for 300 us.
+
+    IOC sits at `before` through the first pulse, moves to `after` during the window, and
+    moves by `hold` once EN falls at the gap's end.
+    """
+    t = np.linspace(0, 3.44e-3, 34401)
+    en = np.where(((t >= 10e-6) & (t < 1e-3)) | ((t >= 1.22e-3) & (t < 3.22e-3)), 1.8, 0.0)
+    smp = np.where((t >= 1.22e-3) & (t < 1.52e-3), 1.8, 0.0)
+    ioc = np.interp(t, [0, 1.25e-3, 1.52e-3, 3.23e-3, 3.25e-3],
+                    [before, before, after, after, after + hold])
+    write_table(path, {"time": t, "iout": ioc, "residue": np.full_like(t, residue),
+                       "v(en)": en, "v(smp)": smp, "v(vddl)": np.full_like(t, 1.8)})
+
+
+def test_track_gain_and_null_known(tmp_path):
+    # pulse to pulse, hold included: +18.4 nA at +20 mV and -22.7 nA at -20 mV, so
+    # 1.0275 nA per mV per cycle and the null at 20 - 18.4 / 1.0275 = 2.092 mV
+    track_table(tmp_path / "track_pos.dat", 20e-3, -3e-9, -3e-9 + 18e-9, hold=0.4e-9)
+    track_table(tmp_path / "track_neg.dat", -20e-3, 5e-9, 5e-9 - 22e-9, hold=-0.7e-9)
+    figures = measure.track(str(tmp_path))
+    assert figures["gain_na_mv"] == pytest.approx(1.0275, rel=1e-3)
+    assert figures["null_mv"] == pytest.approx(2.092, abs=0.01)
+    assert figures["hold_na"] == pytest.approx(-0.7, abs=0.01)
+
+
+def test_track_hold_takes_the_larger_in_either_order(tmp_path):
+    track_table(tmp_path / "track_pos.dat", 20e-3, 0.0, 21e-9, hold=-0.9e-9)
+    track_table(tmp_path / "track_neg.dat", -20e-3, 0.0, -21e-9, hold=0.2e-9)
+    assert measure.track(str(tmp_path))["hold_na"] == pytest.approx(-0.9, abs=0.01)
+
+
+def test_track_reversed_sign_leaves_no_null(tmp_path):
+    # IOC falling with a positive residue: the gain reads negative and no null is printed
+    track_table(tmp_path / "track_pos.dat", 20e-3, 0.0, -21e-9)
+    track_table(tmp_path / "track_neg.dat", -20e-3, 0.0, 21e-9)
+    figures = measure.track(str(tmp_path))
+    assert figures["gain_na_mv"] == pytest.approx(-1.05, rel=1e-3)
+    assert "null_mv" not in figures
+
+
+def test_track_missing_run_fails(tmp_path):
+    track_table(tmp_path / "track_pos.dat", 20e-3, 0.0, 21e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.track(str(tmp_path))
+
+
+def test_track_equal_residues_fail(tmp_path):
+    track_table(tmp_path / "track_pos.dat", 20e-3, 0.0, 21e-9)
+    track_table(tmp_path / "track_neg.dat", 19e-3, 0.0, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.track(str(tmp_path))
+
+
+@pytest.mark.parametrize("side, current", [(1.0, 55e-9), (-1.0, -61e-9), (1.0, -30e-9)])
+def test_ioc_fs_reads_the_chosen_side(tmp_path, side, current):
+    t = np.linspace(0, 400e-6, 401)
+    write_table(tmp_path / "ioc_fs.dat", {"time": t, "iout": np.full_like(t, current),
+                                          "v(side)": np.full_like(t, side)})
+    assert measure.ioc_fs(str(tmp_path))["ioc_na"] == pytest.approx(side * current * 1e9)
+
+
+def test_ioc_fs_without_a_side_fails(tmp_path):
+    t = np.linspace(0, 400e-6, 401)
+    write_table(tmp_path / "ioc_fs.dat", {"time": t, "iout": np.full_like(t, 50e-9),
+                                          "v(side)": np.zeros_like(t)})
+    with pytest.raises(measure.MeasureError):
+        measure.ioc_fs(str(tmp_path))
+
+
+def smp_table(path, q_rise, q_fall, leakage=2e-12):
+    t = np.linspace(0, 700e-6, 70001)
+    smp = np.where((t >= 200e-6) & (t < 500e-6), 1.8, 0.0)
+    current = np.full_like(t, leakage)
+    current += np.where((t >= 201e-6) & (t < 203e-6), q_rise / 2e-6, 0.0)
+    current += np.where((t >= 501e-6) & (t < 503e-6), q_fall / 2e-6, 0.0)
+    write_table(path, {"time": t, "v(smp)": smp, "imacro": current,
+                       "v(vddl)": np.full_like(t, 1.8)})
+
+
+def test_smp_charge_per_edge_known(tmp_path):
+    smp_table(tmp_path / "smp.dat", 3e-12, -7e-12)
+    figures = measure.smp(str(tmp_path))
+    assert figures["q_rise_nc"] == pytest.approx(3e-3, abs=1e-6)
+    assert figures["q_fall_nc"] == pytest.approx(-7e-3, abs=1e-6)
+
+
+def test_smp_without_fall_fails(tmp_path):
+    t = np.linspace(0, 700e-6, 7001)
+    write_table(tmp_path / "smp.dat", {"time": t, "v(smp)": np.where(t >= 200e-6, 1.8, 0.0),
+                                       "imacro": np.zeros_like(t),
+                                       "v(vddl)": np.full_like(t, 1.8)})
+    with pytest.raises(measure.MeasureError):
+        measure.smp(str(tmp_path))
+
+
+def test_sleep_takes_off_only_sourced_ioc(tmp_path):
+    t = np.linspace(0, 500e-6, 501)
+    write_table(tmp_path / "sleep.dat", {"time": t, "idd": np.full_like(t, 40e-9),
+                                         "ie": np.zeros_like(t),
+                                         "iout": np.where(t < 450e-6, 25e-9, -10e-9)})
+    figures = measure.sleep(str(tmp_path))
+    assert figures["idd_na"] == pytest.approx(40.0, abs=1e-6)
+    # half of the last 100 us sources 25 nA, the other half sinks and takes nothing off
+    assert figures["idd_less_ioc_na"] == pytest.approx(27.5, abs=0.3)
