@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it, with only the requirements
 hand. They worked concrete cases through it and reported the faults below, each with a failing
 case. Findings 1 to 9 came from the review of the plan before any circuit existed, S1 to S3 from a
 second reading of the plan, and 10 to 15 from the review of the first cut on the schematic.
-Finding 16 came from our own mismatch runs while closing 14.
+Finding 16 came from our own mismatch runs while closing 14. Findings 17 to 19 came from a review
+of the drawn core, and T1 to T5 from the review of the twin-track plan before the track existed.
 Severity A breaks a binding row, B is likely to break one at a corner, C costs margin or breaks a
 CI check.
 
@@ -72,7 +73,7 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        inside the wake budget.
      - C
      - Rather than trimming the gates' capacitances, the release is break-before-make. ENG opens
-       the clamp first, REL lifts the park, and the pass switches close about 0.3 us later, so
+       the clamp first, REL lifts the park, and the pass switches close 0.2 to 0.6 us later, so
        the gates' charge lands on the OTA's output and not on the summing node (see the driver's
        design notes).
      - ``wake`` at every corner (rows wake, charge_on, charge_off).
@@ -203,3 +204,79 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        unit so that R1*C1 halves, and the amplifier's bias is doubled (pb_core, pb_rel and
        pb_bias design notes). Ten samples at ss_cold wake in 30.7 to 43.1 us.
      - Project row ``wake_mc`` (10 samples at ss_cold).
+   * - 17
+     - VDD ramps from 0 over 1 ms with EN already high. The timer, armed from VDD, counts as soon
+       as the bias runs at about 1.5 V of supply, and the drivers were released while VREF and VO
+       still sat at VDD: +0.84 nC into E at tt and +1.21 nC at ff_hot on the extracted core
+       (``vdd_on`` with a 1 ms ramp on the design before the fix).
+     - B
+     - The release timer now counts only while VREF sits within about 45 mV of the divider's MID.
+       A comparator pair on each side of that window holds ct at VDD otherwise, so the release
+       follows the reference buffer being biased and having headroom, not the ramp's rate. A
+       dip that moves VREF off MID parks the drivers again. At ff, 70 C and 4.5 V a 1 ms ramp
+       still puts 1.00 nC into E, because the core's amplifier starts with VO at VDD and leaves
+       that state only near 2.65 V. Four attempts to hold the release for it are recorded in
+       the pb_rel design notes, and that case stands as an unmet row.
+     - Project row ``vdd_on`` with ramps of 10 us, 100 us and 1 ms, and ``vdd_dip`` (VDD to 3 V
+       for 100 us and back), charge into E within 1 nC at every corner, and the tests of the
+       measurement with a second release. Project row ``vdd_on_ff_4v5`` (1 ms ramp at ff, 70 C,
+       4.5 V), unmet and in the pending list.
+   * - 18
+     - No row held the release timing at the fast crossing on the final core. At ff, 70 C, 4.5 V
+       the timer runs about 18 % faster than at ff_hot against a VREF that still rings.
+     - B
+     - The ready check of finding 17 opens the clamp on VREF being settled, and the timer then
+       runs from there. ``make crossings`` was rerun on the final core.
+     - Project rows ``wake_mc_ff_4v5`` and ``charge_on_mc_ff_4v5`` (10 fixed-seed samples at
+       ff_hot with VDD at 4.5 V), and ``doc/crossings.rst``.
+   * - 19
+     - Break before make measured 9.8 ns at ss, 0 C, 5.5 V, not the 0.3 us that the documents
+       stated. RELD was a 50 fF node discharged by tens of uA.
+     - C
+     - RELDB is now discharged through a device starved from the timer's filtered bias (about
+       250 nA into 18 fF), which gives 0.2 to 0.6 us over the corners and mismatch.
+     - Project row ``release_bbm`` (time from PARK falling to PASS rising, at least 100 ns) on
+       the ``wake`` bench at every corner, and ``test_wake_break_before_make_known``.
+   * - T1
+     - With only an integral term the loop of electrode and integrator is a double integrator,
+       and the residue swings inside the window for ever. A resistor in series with the
+       integrating capacitor gives a proportional term only while Gm drives it.
+     - A
+     - The proportional term is a capacitor C_p stacked on C_int. PR5 shorts it before each
+       window, so after the window it holds Gm*t_s*r/C_p through the rest of the gap and, as
+       the output stage's held gates, through the pulse. Ki = 0.05 and Kp = 0.3 on 2.2 uF, poles
+       inside the unit circle from 1.1 to 4.4 uF (pb_pi design notes).
+     - ``oc_gain`` on transistors at every corner, and ``make twin`` (60 cycles on transistors
+       at tt, ``doc/records/twin.rst``). The model's ``twin_end`` is not built yet and stands in
+       the pending list.
+   * - T2
+     - With the sample switch on the input alone Gm integrates the held input for the rest of
+       the gap, 33 times the intended gain.
+     - A
+     - Gm's output is steered to the stack only inside the window and to a follower of VP
+       outside it, and pb_smp ties Gm's input to VREF while the sample switch is open.
+     - ``oc_gain`` and ``oc_null`` at every corner, and the planted fault
+       ``gm_output_switch_closed`` (the stack switch tied closed), caught by ``oc_gain``.
+   * - T3
+     - SMP rises with EN while VREF still rings from its wake, and every V*us of VREF error
+       reads as residue.
+     - B
+     - The window is SMP and PASS and OCEN together (pb_smp), and the proportional reset takes
+       the time from EN rising to the release.
+     - ``oc_null`` at every corner over 40 samples, on the ``track`` bench, which puts a pulse
+       and a wake before each sample.
+   * - T4
+     - The IPCC's charge in the last gap as a ratio to the first divides by nearly zero.
+     - B
+     - The row compares the IPCC's charge in gap 100 with a tenth of the 16 nC that a 20 %
+       mismatch leaves a pulse.
+     - ``twin_ipcc_q`` on the model, not built yet and in the pending list. ``make twin`` records
+       the charge per gap on transistors.
+   * - T5
+     - ``oc_gain`` at +20 mV alone carries the null, and a "design value" is no number a row can
+       hold.
+     - C
+     - The gain is taken from +20 mV and -20 mV held through one sample and divided by their
+       difference. The row holds the design value, 1.06 nA per mV per cycle, +-30 %.
+     - ``oc_gain`` and ``test_track_gain_and_null_known``.
+
