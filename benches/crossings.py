@@ -30,6 +30,7 @@ BENCHES = [
     ("window", "amplifier and class-B window"),
     ("leak", "zero-residue current"),
     ("wake", "release timer and wake-up"),
+    ("track", "the track's integrator, hold and output"),
 ]
 
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")

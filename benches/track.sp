@@ -7,38 +7,37 @@
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
-Xdut vddl vdd 0 en epin ocen smp rst ioc padbalancer
+Xdut vddl vdd 0 en epin ocen smp 0 ioc padbalancer
 Vsense epin e 0
 * the stimulator's cathodic DAC bias node
 Vioc ioc 0 0.9
 
-* awake at 10 us with the integrator in reset until 300 us, asleep through one balanced pulse
-* from 1 ms, then a gap of 2 ms with SMP high for its first 300 us, asleep again through the
-* next pulse. The gap is cut from 9.8 ms to keep the run short; the integrator's droop over
-* a whole gap is a figure of the track's design notes.
-Ven ensrc 0 PWL(0 0 10u 0 10.005u {vddl} 1m {vddl} 1.00001m 0 1.22m 0 1.22001m {vddl}
-+ 3.22m {vddl} 3.22001m 0)
+* The integrator starts preset at VDD/2, which is where a reset leaves it. Awake at 10 us
+* for 590 us so the output stage settles, asleep through one balanced pulse from 600 us, then a
+* gap of 1 ms with SMP high for its first 300 us, asleep again through the next pulse. The gap
+* is cut from 9.8 ms to keep the run short; the integrator's droop over a whole gap is a
+* figure of the track's design notes.
+Ven ensrc 0 PWL(0 0 10u 0 10.005u {vddl} 600u {vddl} 600.005u 0 820u 0 820.005u {vddl}
++ 1.82m {vddl} 1.82001m 0)
 Ren ensrc en 1k
 Vocen ocensrc 0 {vddl}
 Rocen ocensrc ocen 1k
-Vrst rstsrc 0 PWL(0 {vddl} 300u {vddl} 300.005u 0)
-Rrst rstsrc rst 1k
-Vsmp smpsrc 0 PWL(0 0 1.22m 0 1.22001m {vddl} 1.52m {vddl} 1.52001m 0)
+Vsmp smpsrc 0 PWL(0 0 820u 0 820.005u {vddl} 1.12m {vddl} 1.12001m 0)
 Rsmp smpsrc smp 1k
 
 Rs e el 2k
 Cdl el ret 2.2u IC={vr}
 Vret ret 0 {vdd/2}
-.ic v(el)={vdd/2 + vr}
+.ic v(el)={vdd/2 + vr} v(xdut.vint)={vdd/2} v(xdut.vp)={vdd/2}
 
 * stimulator: the cathodic phase scaled by 1 + IOC/110 nA, anodic 0.8 mA
-Vcath cath 0 PWL(0 0 1.01m 0 1.011m 1 1.11m 1 1.111m 0 3.23m 0 3.231m 1 3.33m 1 3.331m 0)
-Vanod anod 0 PWL(0 0 1.11m 0 1.111m 1 1.21m 1 1.211m 0 3.33m 0 3.331m 1 3.43m 1 3.431m 0)
+Vcath cath 0 PWL(0 0 610u 0 611u 1 710u 1 711u 0 1.83m 0 1.831m 1 1.93m 1 1.931m 0)
+Vanod anod 0 PWL(0 0 710u 0 711u 1 810u 1 811u 0 1.93m 0 1.931m 1 2.03m 1 2.031m 0)
 Bstim ret e I = -0.8m * v(cath) * (1 + i(Vioc) / 110n) + 0.8m * v(anod)
 Rstim e ret 10Meg
 
 .options reltol=1e-3
-.tran 1u 3.44m 0 5u
+.tran 1u 2.04m 0 5u
 
 .control
 set num_threads=1

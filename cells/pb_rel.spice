@@ -18,8 +18,9 @@ XRF9 rf8 rf9 VSS sky130_fd_pr__res_high_po_0p35 L=100
 XRF10 rf9 ibf VSS sky130_fd_pr__res_high_po_0p35 L=100
 * 1 MOhm and 2 pF, 2 us
 XCFI ibf VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 m=1
-* half the diode
-XMD ct ibf VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the diode, counting only while VREF is ready
+XMD ct ibf ctg VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDG ctg rdy VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR ct EN5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.45 pF, REL about 20 us after VREF is ready at tt
 * CT is returned to VDD, not VSS, so ct rises with the supply and a power-up with EN
@@ -27,12 +28,13 @@ XMR ct EN5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=2.5
 XCT ct VDD sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
 
 * reference ready
-* The timer counts only while VREF sits within about 45 mV of the divider's MID, and XRH holds
-* ct at VDD otherwise. On a slow supply ramp VREF stays near VDD until its buffer has headroom,
-* and after a wake VREF rings for up to 20 us, so neither the ramp's rate nor the timer alone
-* can say when the amplifier may take over. A dip of the supply that moves VREF off MID parks
-* the drivers again. Each pair is skewed 1:4, an offset of n*UT*ln(4) in weak inversion, one
-* pair for each side of the window.
+* The timer counts only while VREF sits within about 45 mV of the divider's MID, and XMDG stops
+* its sink otherwise, so ct holds where it is. On a slow supply ramp VREF stays near VDD until
+* its buffer has headroom, and ct follows VDD through CT meanwhile. After a wake VREF rings for
+* up to 20 us, so neither the ramp's rate nor the timer alone can say when the amplifier may take
+* over. A pull-up on ct in place of the gated sink made a loop through the clamp and VREF that
+* the operating point could not solve. Each pair is skewed 1:4, an offset of n*UT*ln(4) in weak
+* inversion, one pair for each side of the window.
 * VREF too high: VREF side small
 XHT th IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XH1 okh VREF th VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,6 +47,13 @@ XL1 dl VREF tl VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 
 XL2 okl MID tl VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP1 dl dl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP2 okl dl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* asleep, both checks read not ready
+* Without bias the comparators' outputs float, and the gates below would draw microamperes.
+XAS1 asleep EN5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAS2 asleep EN5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAS3 okh asleep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAS4 okl asleep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * RDY = okh and okl
 * long devices, the inputs move slowly
 XRA1 nrdy okh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -53,8 +62,6 @@ XRA3 nrdy okh nrd VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 p
 XRA4 nrd okl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRI1 rdy nrdy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRI2 rdy nrdy VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* outruns the timer's sink by a factor of ten and more
-XRH ct rdy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * late threshold, REL
 * long first inverter limits crowbar current on the slow ramp
