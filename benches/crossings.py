@@ -72,15 +72,29 @@ def run_corner(config, folder, corner):
 
 
 def sources(line):
-    """Which blocks ran from their layout and which from their schematic, from signoff's summary."""
+    """Which blocks ran from their layout and which from their schematic, from signoff's summary.
+
+    The summary names the schematic blocks and may end a long list with "and N more", so the
+    names it gives must be blocks of the configuration and their count must match the blocks
+    that have no layout there.
+    """
     with open(os.path.join(ROOT, "signoff", "padbalancer.toml"), "rb") as handle:
-        cells = tomllib.load(handle)["library"]["cells"]
-    listed = line.replace("Not a sign-off. Schematic of ", "").split(";")[0]
-    schematic = [name.strip() for name in listed.split(",")]
-    unknown = [name for name in schematic if name not in cells]
+        config = tomllib.load(handle)
+    cells = config["library"]["cells"]
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    listed = line.replace("Not a sign-off. Schematic of ", "").split(";")[0].strip()
+    more = re.search(r"\s+and (\d+) more$", listed)
+    extra = int(more.group(1)) if more else 0
+    if more:
+        listed = listed[:more.start()]
+    named = [name.strip() for name in listed.split(",")]
+    unknown = [name for name in named if name not in cells]
     if unknown:
         raise RuntimeError(f"unknown blocks in signoff's summary: {unknown}")
-    drawn = [name for name in cells if name not in schematic]
+    schematic = [name for name in cells if name not in drawn]
+    if len(named) + extra != len(schematic):
+        raise RuntimeError(f"signoff's summary counts {len(named) + extra} schematic blocks, "
+                           f"the configuration {len(schematic)}")
     text = f"Schematic of {', '.join(schematic)}"
     if drawn:
         text = f"Extracted layout of {', '.join(drawn)}; " + text[0].lower() + text[1:]

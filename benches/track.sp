@@ -36,7 +36,9 @@ Vanod anod 0 PWL(0 0 710u 0 711u 1 810u 1 811u 0 1.93m 0 1.931m 1 2.03m 1 2.031m
 Bstim ret e I = -0.8m * v(cath) * (1 + i(Vioc) / 110n) + 0.8m * v(anod)
 Rstim e ret 10Meg
 
-.options reltol=1e-3
+* The stack and the held gates hold charge for milliseconds, so gmin is 1e-15. reltol at 1e-3
+* halves the run and moved no figure by more than 0.01 against 1e-4 at tt.
+.options reltol=1e-3 gmin=1e-15
 .tran 1u 2.04m 0 5u
 
 .control

@@ -211,9 +211,9 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        (``vdd_on`` with a 1 ms ramp on the design before the fix).
      - B
      - The release timer now counts only while VREF sits within about 45 mV of the divider's MID.
-       A comparator pair on each side of that window holds ct at VDD otherwise, so the release
-       follows the reference buffer being biased and having headroom, not the ramp's rate. A
-       dip that moves VREF off MID parks the drivers again. At ff, 70 C and 4.5 V a 1 ms ramp
+       A comparator pair on each side of that window stops the timer's sink otherwise, and ct
+       follows VDD through its capacitor meanwhile, so the release follows the reference buffer
+       being biased and having headroom, not the ramp's rate. At ff, 70 C and 4.5 V a 1 ms ramp
        still puts 1.00 nC into E, because the core's amplifier starts with VO at VDD and leaves
        that state only near 2.65 V. Four attempts to hold the release for it are recorded in
        the pb_rel design notes, and that case stands as an unmet row.

@@ -50,7 +50,7 @@ before its tail leaves saturation. At VP - VREF = 2 V the VP side's source reach
 that headroom, and otherwise by the tail current.
 
 G2 = 2 / (R + 2/gm). The pair runs in weak inversion at 31 nA a side, so 2/gm is about 2.4 MOhm,
-and R is 474 units of res_high_po_0p35 at l=100 (47.6 MOhm). One unit reads 100.5 kOhm at tt,
+and R is 47.4 mm of res_high_po_0p35 (47.6 MOhm). One unit reads 100.5 kOhm at tt,
 109.2 kOhm at ss_cold and 90.7 kOhm at ff_hot (``rprobe`` deck, two units in series), which
 gives the spread of G2 below. The gm term
 makes IOC compress by about 1 % at 1 V.
@@ -75,7 +75,7 @@ XRF1-10, XCF       1 MOhm, 2 pF    2 us filter against the collapse and the star
 XMX                W=2.5 L=8       31 nA into the pfet bias diode
 XMPD, XMTA, XMTB   W=2 L=8         pfet bias and the two 31 nA tails, long for matching
 XMPA, XMPB         W=8 L=2         weak inversion for a low Vsg, own wells tied to the sources
-XRD1-474           47.6 MOhm       degeneration between the sources, sets G2
+XRD1-79            47.6 MOhm       degeneration between the sources, sets G2
 XMNB, XMNB1        W=2 L=8         copy of the VREF side's current out of X
 XMQ                W=0.5 L=16      stack current, sized for 4 nA
 XMSN, XMSP, XMSD   W=2 L=2         stack, the same sizes as the split pair
@@ -213,4 +213,16 @@ Not run
   driven by a source.
 - Any run inside the whole macro, with pb_bias's real IB, its start-up surge or pb_pi's VP.
 - Supply ramps and VDDL loss with OC5 high.
-- Layout. The degeneration alone is 474 units of 100 um, which will dominate the block's area.
+- Layout. The degeneration alone is 47.4 mm of poly, which will dominate the block's area.
+
+Resistor units
+--------------
+
+The block was first written with every chain in the core's 100 um unit, 624 units in all. Every
+whole-circuit bench simulates the block, also with OCEN low, and those units made the window
+bench at tt take 22.5 s against 18.7 s with the chains in long units (one run each, alone on
+the machine, 2026-12-21). The chains now use 600 um units for the degeneration (79) and 500 um
+units elsewhere, with the same total length. They carry DC only, so their distributed
+capacitance does not matter here, and G2, full scale and the hold read as before within 1.5 %
+on the track bench at tt (``signoff sim signoff/padbalancer.toml track``).
+

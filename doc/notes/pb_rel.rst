@@ -114,11 +114,21 @@ electrode at tt and +1.21 nC at ff_hot (``vdd_on`` with ``ramp`` at 1 ms, extrac
 
 The timer now counts only while VREF is ready: two comparator pairs, each skewed 1:4 for an
 offset of about 45 mV in weak inversion, check VREF against the divider's MID from above and
-from below, and XRH holds ct at VDD while either fails. VREF leaves VDD only once its buffer is
-biased and has headroom, so the release follows that rather than the ramp's rate. After a wake
-the same check keeps the timer from counting while VREF rings, so CT was cut from 0.6 to
-0.45 pF to keep the wake-up where it was. A dip of the supply that moves VREF off MID parks the
-drivers, and they are released again once VREF is back.
+from below, and XMDG stops the timer's sink while either fails, so ct holds where it is. VREF
+leaves VDD only once its buffer is biased and has headroom, and until then ct follows VDD through
+CT whatever the ramp's rate. After a wake the same check keeps the timer from counting while
+VREF rings, so CT was cut from 0.6 to 0.45 pF to keep the wake-up where it was.
+
+The first version pulled ct up to VDD through a pfet while VREF was off MID, which also parked
+the drivers again on a dip of the supply. That pull-up closed a loop from ct through ENG, the
+clamp and the T-network's shunt arm back to VREF, and the operating point that ``startup`` and
+the stability benches need no longer converged: ngspice fell back to a transient of 10 us with
+the bias still off, and ``startup`` at ss_cold read no bias current and ``loop_stb`` at ff_hot no
+gain. Gating the sink leaves no such loop. A dip to 3 V for 100 us now leaves the drivers
+released (0.09 nC into the electrode at tt with a 10 us ramp before it), and the row ``vdd_dip``
+holds it at every corner. Asleep, the comparators have no bias and their outputs are pulled
+low (XAS3, XAS4), because floating inputs made the gates behind them draw 10 to 13 uA at ff_hot
+in the first version.
 
 On the 1 ms ramp the charge is now 0.05 nC at tt and ss_cold and 0.76 nC at ff_hot
 (``signoff sim signoff/padbalancer.toml vdd_on --at ramp=1e-3``, 2026-12-21). At ff, 70 C and

@@ -12,16 +12,32 @@ start. The principle is that of chapter 6 of the dissertation "Design and Implem
 Cause-Based and Consequence-Based Control Circuits for Active Charge Balancing in CMOS Integrated
 Neural Stimulator".
 
+The IPCC removes each pulse's consequence. In twin-track mode (OCEN high) a PI-controlled offset
+compensation track removes its cause as well, after chapters 5 and 7 of the same dissertation. It
+samples the residue for the first 300 us of each gap, integrates it, and returns a current IOC that
+the stimulator adds to its cathodic DAC's bias, until the pulses balance and the residue settles
+near zero, where the IPCC idles. The proportional part of the correction is held on a capacitor
+through the rest of the gap and, with the output stage's gates, through the pulse. With the
+cathodic phase 20 % off in either direction the track brings the end-of-gap residue within 2.3 mV
+of zero in about 30 cycles on transistors (`doc/records/twin.rst`).
+
 ```
  VDDL ─┐
- EN ──[pb_ls]── EN5, EN5B ──┬──────────────┬────────────────┐
-                            │              │                │
-                       [pb_bias]──IB──►[pb_vref]──VREF──┐   [pb_rel] release timer ──ENG, PASS, PARK──┐
-                            │          divider+buffer   │                                           │
-                            └──IB──────────────────────►│   ┌──────────── pb_core (drawn) ────────┐  │
-                                                         └──►│ OTA, R1, T-network, C1, CF, clamp    │◄─┘
-                                                             │ MN and MP with pass and park switches├──► E
-                                                             └───────── VO joined to VOF ───────────┘
+ EN ───[pb_ls]──────── EN5 ──┬───────────────┬──────────────────┐
+ OCEN ─[pb_ls_static]─ OC5   │               │                  │
+ SMP ──[pb_ls]──────── SMP5  │               │                  │
+ RST ──[pb_ls]──────── RST5  │               │                  │
+                        [pb_bias]──IB──►[pb_vref]──VREF, MID──►[pb_rel] release timer ──ENG, PASS, PARK──┐
+                             │          divider+buffer │                                                │
+                             ├──IB─────────────────────┼───►┌──────────── pb_core (drawn) ────────┐     │
+                             │                         └───►│ OTA, R1, T-network, C1, CF, clamp    │◄────┘
+                             │                              │ MN and MP with pass and park switches├──► E
+                             │                              └───────── VO joined to VOF ───────────┘
+                             │      ┌─ twin track, powered with OCEN ─────────────────────────────┐
+                             └─IB──►│ [pb_smp] window SMP5·PASS, T-switch E→Gm                    │
+                                    │ [pb_pi]  Gm into C_int (VINT) and the held C_p (VP)          ├──► IOC
+                                    │ [pb_ioc] IOC = G2·(VP − VREF), gates held through the pulse  │
+                                    └─────────────────────────────────────────────────────────────┘
 ```
 
 Every block is one hand-written SPICE file in `cells/`, sized from the gm/ID tables in `sizing/`.
@@ -31,18 +47,34 @@ sign-off bench simulates that core as extracted from its layout.
 | pin | function | range |
 |---|---|---|
 | VDD | supply of every block | 4.5 to 5.5 V |
-| VDDL | logic supply of the level shifter's input stage | 1.62 to 1.98 V |
+| VDDL | logic supply of the level shifters' input stages | 1.62 to 1.98 V |
 | VSS | ground | 0 V |
 | EN | high in the gap, low during the pulse; low or VDDL missing means sleep | 0 or VDDL |
 | E | working electrode | 0 to VDD |
+| OCEN | twin-track mode, static; low leaves the track unpowered and IOC at zero | 0 or VDDL |
+| SMP | sample request, high for the first 300 us of each gap | 0 or VDDL |
+| RST | while high, the integrator returns to zero correction | 0 or VDDL |
+| IOC | correction into the stimulator's cathodic DAC bias, positive out of the pin | ±40 nA and more, pin at 0.3 to 1.5 V |
+
+The top keeps the five IPCC pins first, then OCEN, SMP, RST and IOC. With OCEN low every row of
+the specification is judged as before, and the track's inputs may stay low. The bench's
+stimulator scales its cathodic amplitude by 1 + IOC/110 nA, so 40 nA corrects 36 %.
 
 | block | what it does |
 |---|---|
-| `pb_ls` | level shifter from VDDL to VDD, asleep by default |
-| `pb_bias` | beta-multiplier bias with start-up, 250 nA outputs for the reference and the release timer, 500 nA for the amplifier |
+| `pb_ls` | level shifter from VDDL to VDD for EN, SMP and RST, low by default |
+| `pb_ls_static` | the same for OCEN, whose default costs nanoamperes because OCEN stays high asleep |
+| `pb_bias` | beta-multiplier bias with start-up, 250 nA outputs for the reference and the release timer, 500 nA for the amplifier, 50 nA for each of the track's blocks while OCEN is high |
 | `pb_vref` | switched 10 MOhm divider and a unity-gain `pb_ota` buffer for VREF |
-| `pb_rel` | release timer: ENG opens the clamp, then PASS releases the drivers about 26 us after EN at tt, break before make |
+| `pb_rel` | release timer: counts once VREF sits on the divider's MID, then ENG opens the clamp and PASS releases the drivers about 25 us after EN at tt, break before make |
 | `pb_core` | amplifier of gain 31 with its T-network and wake clamp, class-B drivers on E, drawn |
+| `pb_smp` | the track's window (SMP and PASS and OCEN) and the sample switch from E |
+| `pb_pi` | the track's transconductor, steered into the integrating capacitor and the held proportional capacitor inside the window only |
+| `pb_ioc` | degenerated output transconductor, 40 nS, whose output gates are held on capacitors while the macro sleeps |
+
+The track's loop per cycle is r(k+1) = r(k) + m − Ki·(r(1) + … + r(k)) − Kp·r(k), with Ki = 0.05 and
+Kp = 0.3 on 2.2 uF (design value of the row `oc_gain`: 1.06 nA of IOC per mV of residue per cycle).
+Its derivation from the sizes and the poles at 1.1, 2.2 and 4.4 uF are in `doc/notes/pb_pi.rst`.
 
 ## Results
 
@@ -150,8 +182,11 @@ crossings` runs each block's shortest bench at the four crossings of the ranges 
 
 The runs too long for CI are make targets that write their records into `doc/records/`, with the
 command and the date, failures included: `make mc` runs the window bench on 300 fixed-seed
-mismatch samples at each corner (about two hours on 8 cores), and `make longrun` fits the model
-at each corner and runs it for 100,000 cycles and for a monophasic train (about half an hour).
+mismatch samples at each corner (about two hours on 8 cores), `make longrun` fits the model
+at each corner and runs it for 100,000 cycles and for a monophasic train (about half an hour),
+and `make twin` runs the whole macro on transistors at tt in twin-track mode for 60 cycles from
+reset with the cathodic phase 20 % strong and 20 % weak, two runs side by side (about half an
+hour).
 `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make signoff`, and
 `make model` compiles `model/padbalancer.va` into `build/model/padbalancer.osdi` for use in
 other benches (`pre_osdi` in ngspice, then an `N` instance of model `padbalancer`).
@@ -163,7 +198,7 @@ While designing, one bench at one corner runs with
 
 | folder | contents |
 |---|---|
-| `cells/` | one block a file, `padbalancer.spice` on top |
+| `cells/` | one block a file, `padbalancer.spice` on top (the track in `pb_smp`, `pb_pi`, `pb_ioc`) |
 | `layout/` | `pb_core.py`, the core's layout script, and `plot.py` for its picture |
 | `benches/` | ngspice testbenches, `measure.py` (their figures), the model's bench `model_bench.py`, `cycle.py` |
 | `sizing/` | gm/ID sweeps, the Python that builds the tables, the tables and plots |
