@@ -29,7 +29,9 @@ from results_table import limit  # noqa: E402
 CONFIG = "signoff/padbalancer.toml"
 CORE_CONFIG = "signoff/pb_core.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-BLOCKS = ("pb_ls", "pb_bias", "pb_vref", "pb_ota", "pb_rel")
+# blocks not drawn yet, with their instance count in the macro
+BLOCKS = {"pb_ls": 3, "pb_ls_static": 1, "pb_bias": 1, "pb_vref": 1, "pb_ota": 1, "pb_rel": 1,
+          "pb_smp": 1, "pb_pi": 1, "pb_ioc": 1}
 # layout of an undrawn block: the devices' own area times this, for spacing, wells and wiring
 AREA_FACTOR = 3.0
 PLOT_SIZE = (5.0, 3.0)
@@ -274,7 +276,7 @@ def main():
     by_start, by_electrode = application_runs(folder)
 
     core_area = core_report["figures"]["pb_core.area_um2"]
-    estimates = {cell: block_area(cell) for cell in BLOCKS}
+    estimates = {cell: count * block_area(cell) for cell, count in BLOCKS.items()}
     total = core_area + sum(estimates.values())
 
     text = []
@@ -391,8 +393,9 @@ def main():
         "     - drawn, LVS area of ``build/gds/pb_core.gds``",
     ])
     for cell, area in estimates.items():
+        copies = f", {BLOCKS[cell]} instances" if BLOCKS[cell] > 1 else ""
         add([f"   * - {cell}", f"     - {area:,.0f}",
-             f"     - estimate: devices' area times {AREA_FACTOR:g}"])
+             f"     - estimate: devices' area times {AREA_FACTOR:g}{copies}"])
     add(["   * - macro", f"     - {total:,.0f}", "     - sum, an estimate until every block is drawn",
          "", ".. image:: pb_core_layout.png", "   :alt: pb_core layout", ""])
     add([

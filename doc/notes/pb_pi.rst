@@ -218,6 +218,42 @@ the mirror gates discharge through their own diodes and the current decays as ab
 1.2 nA averaged over the last 140 us of a 210 us sleep, and 17 pA after 9.6 ms asleep at ff_hot.
 In the macro pb_bias pulls its outputs to VSS in sleep, which stops it at once.
 
+Gain over the corners
+---------------------
+
+Every bias current in the macro comes from pb_bias's beta multiplier, so I_B goes as
+n*UT*ln(K)/R. With the pair in weak inversion Gm = I_tail/(2*n*UT) goes as 1/R, pb_ioc's G2 is
+set mostly by its res_high_po degeneration and goes as 1/R as well, and the loop gain goes as
+t_s/(R^2*C). The kit's res_high_po corners are 325 +45/-48 ohm per square (R_ss/R_ff about 1.34
+with temperature) and MIM's are +-11.5 %, which spreads the gain per cycle over the sign-off
+corners by about 2.2, against the 1.86 that the row ``oc_gain`` allows (0.742 to 1.378 nA/mV
+around the design value of 1.06). The row therefore misses at ss_cold and at ff_hot and stands
+in the pending list. Centring cannot help, because any change of the design value that brings
+one corner in takes the other further out.
+
+Four designs of the pair were run on the track bench with the whole circuit and the real bias
+(``signoff sim signoff/padbalancer.toml track --corner CORNER --samples 0``, schematic of every
+block but the core, 2026-12-21). Only the first is in the design.
+
+========================================================  =========  =========  =========
+pair                                                      tt         ss_cold    ff_hot
+========================================================  =========  =========  =========
+pfet W=16 L=16, weak inversion, 12.5 nA tail (the design)  1.01       0.70       1.60
+pfet W=1 L=4x20, strong inversion, 50 nA tail              1.02       0.745      1.47
+pfet W=0.5 L=4x20, deeper inversion, 100 nA tail           not run    0.735      1.45
+nfet W=0.5 L=6x20, pfet mirrors first, 50 nA tail          not run    0.730      1.43
+========================================================  =========  =========  =========
+
+Figures are oc_gain in nA/mV. In strong inversion gm = sqrt(2*mu*Cox*(W/L)*I) goes as the root
+of the bias current and gains from the higher mobility cold, so Gm went from R^-1 to about
+R^-0.55 and the spread from 2.29 to 1.97, still above 1.86. Deeper inversion lost to mobility
+degradation what it gained, and the nfet pair gave the same spread. The strong pair also drew
+240 nA instead of 89 nA, moved the ss_cold null from -4.3 to -6.2 mV between two runs of the
+same sample, and in one of two mismatch samples at ss_cold left IOC still over both residues.
+With those unexplained it was not taken into the design. A remedy has to make one of the two
+transconductances free of R, for example a pair whose overdrive is set by I_B through a local
+resistor, or an output stage whose G2 does not rest on a resistor. Neither has been built.
+
 Testbenches
 -----------
 
