@@ -110,7 +110,7 @@ def report(results, path):
         "Each block's shortest bench was run once at the four crossings of the supply, temperature",
         "and passive ranges below, outside CI, by ``make crossings`` on " + today + ". Every row",
         "of the specification that the bench feeds is listed with its figure and limit, misses",
-        "included. The rows are the locked ones, judged as at the sign-off corners.",
+        "included. The rows are those of the sign-off configuration, judged as at its corners.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
