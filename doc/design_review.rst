@@ -256,7 +256,10 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - Gm's output is steered to the stack only inside the window and to a follower of VP
        outside it, and pb_smp ties Gm's input to VREF while the sample switch is open.
      - ``oc_gain`` and ``oc_null`` at every corner, and the planted fault
-       ``gm_output_switch_closed`` (the stack switch tied closed), caught by ``oc_gain``.
+       ``gm_output_switch_closed`` (the stack switch tied closed), caught by
+       ``oc_gain_typical``. pb_smp's tie of Gm's input to VREF
+       means a closed switch with the dummy switch also stuck would go unseen, because Gm then
+       only integrates its own offset.
    * - T3
      - SMP rises with EN while VREF still rings from its wake, and every V*us of VREF error
        reads as residue.
