@@ -65,3 +65,34 @@ never came within 10 % of its reference, and sign-off counts a run without a fig
 not as a caught fault. A bias that has not settled by the end of the run is now given the run's
 length after EN (100 us) as a lower bound of its start-up time, which fails the 20 us row. The
 fault now fails ``startup`` at tt and ss_cold (sign-off run of 2026-12-20).
+
+Track bench
+-----------
+
+``track`` holds the double layer at +20 mV, runs one sample and one pulse on each side of it, and
+then does the same at -20 mV in the same mismatch sample (``alterparam`` and ``reset`` in the
+deck). The change of IOC from the end of the first pulse to the end of the second at both
+residues gives the gain per cycle (``oc_gain``), the residue at which the straight line through
+them gives no change (``oc_null``), and the change through the second pulse (``ioc_hold``). The
+integrator starts preset at VDD/2 instead of running a reset, and the gap is 1 ms instead of
+9.8 ms, which cut the run from 74 s to about 35 s at tt. The integrator's droop over a whole gap
+was read once on a full cycle at tt instead: VINT fell 1 mV over 8.4 ms, which is 0.26 mV of
+residue in the null.
+
+The first short version woke the macro only 590 us before the first pulse. At ss_cold the output
+stage takes about 1 ms to settle after the first wake from the operating point, so the IOC held
+through that pulse was still moving, and the null read -6.5 mV nominally and -16 to +18 mV over 40
+mismatch samples at ss_cold in the clean-clone run of 2026-12-21 06:39 UTC. With 1.5 ms before the
+first pulse it reads -0.35 mV at ss_cold, and the gap of 1 ms is long enough because a later wake
+settles in about 0.6 ms.
+
+That run also had gmin at 1e-15, as a bench that judges held charge should. Asleep, the output
+stage's held gates then float on almost nothing, and in some mismatch samples the operating point
+failed, ngspice's transient fallback lost the presets, and the track read as dead (IOC at full
+scale before any sample). Starting from the presets without an operating point (``uic``) shifted
+the stack by about 140 mV in the supply's step instead. The deck now keeps the default gmin,
+whose leakage over this short cycle is under 1 mV on the stack, or 0.3 mV of null. Over 40
+samples the null then lies between -6.6 and +4.8 mV at all three corners, with no fallback
+(``signoff sim`` of the ``track`` bench with ``--samples 40``, 2026-12-21). The droop of the
+stack over a whole gap with gmin at 1e-15 is in the pb_pi design notes. reltol is 1e-3, which
+halves the run and moved no figure by more than 0.01 against 1e-4 at tt.
