@@ -1,8 +1,8 @@
 padbalancer datasheet
 =====================
 
-.. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 02:53 UTC
-   on commit ab22feb (padbalancer verdict PASS, pb_core verdict PASS). Do not edit it by hand.
+.. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 08:12 UTC
+   on commit 503036a (padbalancer verdict OPEN, pb_core verdict PASS). Do not edit it by hand.
 
 padbalancer is an inter-pulse charge control (IPCC) macro for an implantable neural
 stimulator in SKY130. After every biphasic pulse it pulls the voltage left on the
@@ -10,7 +10,7 @@ electrode's double layer (the residue) back inside +-100 mV, in at most 5.2 ms f
 An inverting amplifier of gain 31 senses the electrode against a mid-rail reference and
 drives the common gate of a complementary source-follower pair on the electrode. A
 follower conducts only when the residue exceeds its threshold over the gain plus one, so
-the drivers' own thresholds set the window's edges (+47.7 and -42.9 mV at tt) and the current falls away as the residue shrinks. The macro sleeps while EN is low (during the pulse) and wakes 22 to 35 us after EN rises at the three corners, and in at most 43 us over ten mismatch samples at ss_cold.
+the drivers' own thresholds set the window's edges (+47.7 and -42.9 mV at tt) and the current falls away as the residue shrinks. The macro sleeps while EN is low (during the pulse) and wakes 23 to 32 us after EN rises at the three corners, and in at most 40 us over ten mismatch samples at ss_cold.
 
 Every figure below comes from the sign-off run named above. The source column says
 whether it was simulated on the Verilog-A model, on the extracted layout of the core
@@ -31,6 +31,9 @@ Block diagram
                                                             |
                                         [pb_core] amplifier, clamp, MN and MP --> E
 
+    OCEN, SMP, RST --[pb_ls_static, pb_ls]--> twin track: [pb_smp] window and sample switch,
+                     [pb_pi] integrator and held proportional term, [pb_ioc] --> IOC
+
 Pins
 ----
 
@@ -42,13 +45,21 @@ Pins
    * - VDD
      - supply, 4.5 to 5.5 V
    * - VDDL
-     - logic supply of the enable input, 1.62 to 1.98 V, asleep when missing
+     - logic supply of the logic inputs, 1.62 to 1.98 V, asleep and the track off when missing
    * - VSS
      - ground
    * - EN
      - high (VDDL) in the gap between pulses, low during the pulse
    * - E
      - working electrode, 0 to VDD
+   * - OCEN
+     - twin-track mode, static; low leaves the track unpowered and IOC at zero
+   * - SMP
+     - the track's sample request, high for the first 300 us of each gap
+   * - RST
+     - while high, the track's integrator returns to zero correction
+   * - IOC
+     - correction into the stimulator's cathodic DAC bias, positive out of the pin, pin at 0.3 to 1.5 V
 
 Operating conditions
 --------------------
@@ -99,16 +110,16 @@ with its reason.
      - pass
      - extracted core, other blocks schematic
    * - settle
-     - 4.781
+     - 4.783
      - 5.154
-     - 5.24
+     - 5.238
      - at most 8 ms
      - pass
      - extracted core, other blocks schematic
    * - settle_6ms (stretch)
-     - 4.781
+     - 4.783
      - 5.154
-     - 5.24
+     - 5.238
      - at most 6 ms
      - met
      - extracted core, other blocks schematic
@@ -127,171 +138,283 @@ with its reason.
      - pass
      - extracted core, other blocks schematic
    * - window_hi_mc (120 samples)
-     - 41.21
+     - 40.62
      -
-     - 53.04
+     - 53.55
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - window_lo_mc (120 samples)
-     - 37.9
+     - 37.36
      -
-     - 47.79
+     - 48.15
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - leak
-     - 0.03607
+     - 0.03605
      -
-     - 0.03607
+     - 0.03605
      - -2 to 2 nA
      - pass
      - extracted core, other blocks schematic
    * - idd_active
-     - 6.144
-     - 6.144
-     - 6.144
+     - 6.205
+     - 6.205
+     - 6.205
      - at most 8 uA
      - pass
      - extracted core, other blocks schematic
    * - idd_sleep
-     - 0.7571
-     - 1.248
-     - 2.834
+     - 1.209
+     - 2.124
+     - 5.075
      - at most 100 nA
      - pass
      - extracted core, other blocks schematic
    * - wake
-     - 21.87
-     - 28.78
-     - 35.15
+     - 22.6
+     - 28.48
+     - 32.44
      - at most 50 us
      - pass
      - extracted core, other blocks schematic
    * - charge_on
-     - 0.001219
-     - 0.001351
-     - 0.001351
+     - 0.001399
+     - 0.001505
+     - 0.001505
      - -1 to 1 nC
      - pass
      - extracted core, other blocks schematic
    * - charge_off
-     - 0.0005927
-     - 0.0007708
-     - 0.0008946
+     - 0.0006247
+     - 0.0008025
+     - 0.0009226
      - -1 to 1 nC
      - pass
      - extracted core, other blocks schematic
    * - charge_on_0p2 (stretch)
-     - 0.001219
-     - 0.001351
-     - 0.001351
+     - 0.001399
+     - 0.001505
+     - 0.001505
      - -0.2 to 0.2 nC
      - met
      - extracted core, other blocks schematic
    * - charge_off_0p2 (stretch)
-     - 0.0005927
-     - 0.0007708
-     - 0.0008946
+     - 0.0006247
+     - 0.0008025
+     - 0.0009226
      - -0.2 to 0.2 nC
      - met
      - extracted core, other blocks schematic
    * - buf_pm
-     - 62.29
-     - 62.34
-     - 63.62
+     - 56.91
+     - 57.58
+     - 59.37
      - at least 45 deg
      - pass
      - extracted core, other blocks schematic
    * - amp_pm
      - 75.94
-     - 76.96
+     - 76.95
      - 77.83
      - at least 45 deg
      - pass
      - extracted core, other blocks schematic
    * - loop_pm
-     - 70.99
-     - 71.38
-     - 72.31
+     - 70.98
+     - 71.36
+     - 72.3
      - at least 45 deg
      - pass
      - extracted core, other blocks schematic
    * - startup
-     - 2.225
-     - 2.589
-     - 2.851
+     - 2.434
+     - 2.827
+     - 3.146
      - at most 20 us
      - pass
      - extracted core, other blocks schematic
    * - model_err
-     - 0.01849
-     - 0.0747
-     - 0.1213
+     - 0.01425
+     - 0.07197
+     - 0.1169
      - -5 to 5 mV
      - pass
      - model
    * - longrun
      - 66.62
      - 68.4
-     - 69.49
+     - 69.48
      - at most 100 mV
      - pass
      - model
    * - vddl_loss
-     - 0.812
-     - 1.27
-     - 2.648
+     - 1.169
+     - 1.856
+     - 3.941
      - at most 100 nA
      - pass
      - extracted core, other blocks schematic
    * - vdd_ramp
-     - 0.7708
-     - 1.217
-     - 2.597
+     - 1.124
+     - 1.8
+     - 3.899
      - at most 100 nA
      - pass
      - extracted core, other blocks schematic
    * - vdd_on
-     - -0.001158
-     - -0.001126
-     - -0.0009584
+     - -0.3927
+     - -0.001184
+     - 0.7648
+     - -1 to 1 nC
+     - pass
+     - extracted core, other blocks schematic
+   * - vdd_on_ff_4v5
+     - 1.005
+     -
+     - 1.005
+     - -1 to 1 nC
+     - open
+     - extracted core, other blocks schematic
+   * - vdd_dip
+     - 0.0504
+     - 0.08784
+     - 0.08784
+     - -1 to 1 nC
+     - pass
+     - extracted core, other blocks schematic
+   * - release_bbm
+     - 305.1
+     - 416.7
+     - 501.8
+     - at least 100 ns
+     - pass
+     - extracted core, other blocks schematic
+   * - wake_mc_ff_4v5 (10 samples)
+     - 16.19
+     -
+     - 23.59
+     - at most 50 us
+     - pass
+     - extracted core, other blocks schematic
+   * - charge_on_mc_ff_4v5 (10 samples)
+     - 0.0007919
+     -
+     - 0.001161
      - -1 to 1 nC
      - pass
      - extracted core, other blocks schematic
    * - settle_en_toggle
-     - 4.996
+     - 5
      - 5.378
-     - 5.474
+     - 5.47
      - at most 8 ms
      - pass
      - extracted core, other blocks schematic
    * - window_hi_mc_5v5 (40 samples)
-     - 47.79
+     - 47.33
      -
-     - 56.06
+     - 56.37
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - window_lo_mc_4v5 (40 samples)
-     - 34.98
+     - 34.36
      -
-     - 42.93
+     - 43.39
      - 25 to 65 mV
      - pass
      - extracted core, other blocks schematic
    * - wake_mc (10 samples)
-     - 30.69
+     - 31.61
      -
-     - 43.13
+     - 40.41
      - at most 50 us
      - pass
      - extracted core, other blocks schematic
    * - leak_mc (40 samples)
-     - -0.7143
+     - -0.8521
      -
-     - 0.782
+     - 0.8224
      - -2 to 2 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - oc_gain
+     - 0.7006
+     - 1.013
+     - 1.595
+     - 0.742 to 1.378 nA/mV
+     - open
+     - extracted core, other blocks schematic
+   * - oc_gain_typical
+     - 1.013
+     - 1.013
+     - 1.013
+     - 0.742 to 1.378 nA/mV
+     - pass
+     - extracted core, other blocks schematic
+   * - oc_null (120 samples)
+     - -6.604
+     -
+     - 4.796
+     - -10 to 10 mV
+     - pass
+     - extracted core, other blocks schematic
+   * - ioc_fs
+     - 46.46
+     - 60.43
+     - 85.6
+     - at least 40 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - ioc_hold
+     - 0.05611
+     - 0.08899
+     - 0.1793
+     - -1 to 1 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - q_smp
+     - 7.092e-07
+     - 8.378e-07
+     - 9.565e-07
+     - -0.2 to 0.2 nC
+     - pass
+     - extracted core, other blocks schematic
+   * - q_smp_fall
+     - 3.966e-07
+     - 5.889e-07
+     - 7.752e-07
+     - -0.2 to 0.2 nC
+     - pass
+     - extracted core, other blocks schematic
+   * - idd_active_twin
+     - 6.668
+     - 6.668
+     - 6.668
+     - at most 8 uA
+     - pass
+     - extracted core, other blocks schematic
+   * - idd_sleep_twin
+     - 2.75
+     - 4.084
+     - 10.28
+     - at most 100 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - leak_twin
+     - 0.03055
+     - 0.03326
+     - 0.03597
+     - -2 to 2 nA
+     - pass
+     - extracted core, other blocks schematic
+   * - settle_twin
+     - 4.783
+     - 5.154
+     - 5.238
+     - at most 8 ms
      - pass
      - extracted core, other blocks schematic
    * - core_pm
@@ -317,10 +440,13 @@ Area
      - 45,247
      - drawn, LVS area of ``build/gds/pb_core.gds``
    * - pb_ls
-     - 285
+     - 856
+     - estimate: devices' area times 3, 3 instances
+   * - pb_ls_static
+     - 237
      - estimate: devices' area times 3
    * - pb_bias
-     - 1,935
+     - 2,037
      - estimate: devices' area times 3
    * - pb_vref
      - 10,958
@@ -329,10 +455,19 @@ Area
      - 6,522
      - estimate: devices' area times 3
    * - pb_rel
-     - 5,361
+     - 5,365
+     - estimate: devices' area times 3
+   * - pb_smp
+     - 77
+     - estimate: devices' area times 3
+   * - pb_pi
+     - 20,030
+     - estimate: devices' area times 3
+   * - pb_ioc
+     - 81,628
      - estimate: devices' area times 3
    * - macro
-     - 70,309
+     - 172,956
      - sum, an estimate until every block is drawn
 
 .. image:: pb_core_layout.png
@@ -409,7 +544,7 @@ balanced pulse.
    * - 1kOhm
      - 2.2uF
      - 2.2
-     - 2.68
+     - 2.67
    * - 2kOhm
      - 1uF
      - 2.0
@@ -447,5 +582,5 @@ VDDL missing
 
 The level shifter's outputs default to sleep when VDDL is absent, so the macro parks its
 drivers and draws only leakage whatever EN does. The ``vddl_loss`` bench collapses VDDL and
-EN while the macro is awake and reads 0.812 to 2.65 nA from VDD afterwards at 70 C (transistors).
+EN while the macro is awake and reads 1.17 to 3.94 nA from VDD afterwards at 70 C (transistors).
 

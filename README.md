@@ -78,63 +78,92 @@ Its derivation from the sizes and the poles at 1.1, 2.2 and 4.4 uF are in `doc/n
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-21 02:53 UTC on commit ab22feb, made
-by `.ci/run` in a clean clone (`signoff run signoff/padbalancer.toml`, verdict SIGNOFF PASS in
-843 s, and `signoff run signoff/pb_core.toml`, verdict SIGNOFF PASS), and the table is written
-from their `report.json` by `doc/results_table.py`. The datasheet, `doc/datasheet.rst`, comes
-from the same run. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, high R and C) and ff_hot
-(5.5 V, 70 C, low R and C). Each result is the worst value over the row's corners and samples,
-with the range. Every transistor bench simulates the core as extracted from its layout
-(capacitance only) and the other blocks from their schematics with junction areas and estimated
-wire loads. `model_err` and `longrun` are judged on the Verilog-A model, fitted at each corner
-from the extracted core by the `model` bench. `vddl_loss`, `vdd_ramp`, `vdd_on`,
-`settle_en_toggle`, `window_hi_mc_5v5`, `window_lo_mc_4v5`, `wake_mc`, `leak_mc` and `core_pm`
-are the project's own rows, and the three stretch rows come after them.
+The figures below come from the sign-off run of 2026-12-21 08:12 UTC on commit 503036a, made by
+`.ci/run` in a clean clone with an empty HOME (27 min 4 s in all). `signoff run
+signoff/padbalancer.toml` ended SIGNOFF OPEN in 1592 s and `signoff run signoff/pb_core.toml`
+SIGNOFF PASS in 10 s, and the table is written from their `report.json` by
+`doc/results_table.py`. The datasheet, `doc/datasheet.rst`, comes from the same run. Corners are
+tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, high R and C) and ff_hot (5.5 V, 70 C, low R and C). Each
+result is the worst value over the row's corners and samples, with the range. Every transistor
+bench simulates the core as extracted from its layout (capacitance only) and the other blocks
+from their schematics with junction areas and estimated wire loads. `model_err` and `longrun` are
+judged on the Verilog-A model, fitted at each corner from the extracted core by the `model` bench.
+The rows after `longrun` are the project's own, the track's among them, and the three stretch
+rows come after them. Every existing row is judged with OCEN low, and the rows ending in `_twin`
+are the same figures with OCEN high and SMP pulsing.
 
 | row | limit | result over the corners | verdict | source |
 |---|---|---|---|---|
-| residue_tt | -100 to 100 mV | 68.7357 mV (at least -100, at most 100) at tt vdl0=0.2; 2 values from -63.988 to 68.736 | pass | extracted pb_core |
-| settle | at most 8 ms | 5.23953 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.781 to 5.2395 | pass | extracted pb_core |
+| residue_tt | -100 to 100 mV | 68.7373 mV (at least -100, at most 100) at tt vdl0=0.2; 2 values from -63.991 to 68.737 | pass | extracted pb_core |
+| settle | at most 8 ms | 5.23808 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.7831 to 5.2381 | pass | extracted pb_core |
 | window_hi | 25 to 65 mV | 49.16 mV (at least 25, at most 65) at ss_cold; 3 values from 45.241 to 49.16 | pass | extracted pb_core |
 | window_lo | 25 to 65 mV | 41.7252 mV (at least 25, at most 65) at ff_hot; 3 values from 41.725 to 43.432 | pass | extracted pb_core |
-| window_hi_mc | 25 to 65 mV | 53.0444 mV (at least 25, at most 65) at ss_cold sample 34; 120 values from 41.215 to 53.044 | pass | extracted pb_core |
-| window_lo_mc | 25 to 65 mV | 37.8957 mV (at least 25, at most 65) at ff_hot sample 34; 120 values from 37.896 to 47.786 | pass | extracted pb_core |
-| leak | -2 to 2 nA | 0.0360677 nA (at least -2, at most 2) at ff_hot | pass | extracted pb_core |
-| idd_active | at most 8 uA | 6.14421 uA (at most 8) at tt | pass | extracted pb_core |
-| idd_sleep | at most 100 nA | 2.83359 nA (at most 100) at ff_hot temp=70; 3 values from 0.75709 to 2.8336 | pass | extracted pb_core |
-| wake | at most 50 us | 35.1486 us (at most 50) at ss_cold; 3 values from 21.873 to 35.149 | pass | extracted pb_core |
-| charge_on | -1 to 1 nC | 0.00135108 nC (at least -1, at most 1) at tt; 3 values from 0.0012194 to 0.0013511 | pass | extracted pb_core |
-| charge_off | -1 to 1 nC | 0.000894592 nC (at least -1, at most 1) at ss_cold; 3 values from 0.00059266 to 0.00089459 | pass | extracted pb_core |
-| buf_pm | at least 45 deg | 62.2895 deg (at least 45) at ff_hot; 3 values from 62.289 to 63.621 | pass | extracted pb_core |
-| amp_pm | at least 45 deg | 75.9448 deg (at least 45) at ff_hot; 3 values from 75.945 to 77.828 | pass | extracted pb_core |
-| loop_pm | at least 45 deg | 70.9915 deg (at least 45) at ff_hot; 3 values from 70.992 to 72.306 | pass | extracted pb_core |
-| startup | at most 20 us | 2.85113 us (at most 20) at ss_cold; 3 values from 2.2249 to 2.8511 | pass | extracted pb_core |
-| model_err | -5 to 5 mV | 0.121299 mV (at least -5, at most 5) at ff_hot; 3 values from 0.018486 to 0.1213 | pass | model |
-| longrun | at most 100 mV | 69.4898 mV (at most 100) at ss_cold; 3 values from 66.622 to 69.49 | pass | model |
-| vddl_loss | at most 100 nA | 2.64766 nA (at most 100) at ff_hot temp=70; 3 values from 0.81196 to 2.6477 | pass | extracted pb_core |
-| vdd_ramp | at most 100 nA | 2.59722 nA (at most 100) at ff_hot temp=70; 3 values from 0.77078 to 2.5972 | pass | extracted pb_core |
-| vdd_on | -1 to 1 nC | -0.00115828 nC (at least -1, at most 1) at ss_cold; 3 values from -0.0011583 to -0.00095842 | pass | extracted pb_core |
-| settle_en_toggle | at most 8 ms | 5.47378 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.9963 to 5.4738 | pass | extracted pb_core |
-| window_hi_mc_5v5 | 25 to 65 mV | 56.0637 mV (at least 25, at most 65) at ss_cold vdd=5.5 sample 37; 40 values from 47.787 to 56.064 | pass | extracted pb_core |
-| window_lo_mc_4v5 | 25 to 65 mV | 34.9824 mV (at least 25, at most 65) at ff_hot vdd=4.5 sample 34; 40 values from 34.982 to 42.928 | pass | extracted pb_core |
-| wake_mc | at most 50 us | 43.1339 us (at most 50) at ss_cold sample 3; 10 values from 30.691 to 43.134 | pass | extracted pb_core |
-| leak_mc | -2 to 2 nA | 0.781995 nA (at least -2, at most 2) at ff_hot sample 34; 40 values from -0.71432 to 0.78199 | pass | extracted pb_core |
-| settle_6ms | at most 6 ms | 5.23953 ms (at most 6) at ss_cold vdl0=0.2; 6 values from 4.781 to 5.2395 | pass (stretch) | extracted pb_core |
-| charge_on_0p2 | -0.2 to 0.2 nC | 0.00135108 nC (at least -0.2, at most 0.2) at tt; 3 values from 0.0012194 to 0.0013511 | pass (stretch) | extracted pb_core |
-| charge_off_0p2 | -0.2 to 0.2 nC | 0.000894592 nC (at least -0.2, at most 0.2) at ss_cold; 3 values from 0.00059266 to 0.00089459 | pass (stretch) | extracted pb_core |
+| window_hi_mc | 25 to 65 mV | 53.545 mV (at least 25, at most 65) at ss_cold sample 18; 120 values from 40.616 to 53.545 | pass | extracted pb_core |
+| window_lo_mc | 25 to 65 mV | 37.3617 mV (at least 25, at most 65) at ff_hot sample 18; 120 values from 37.362 to 48.153 | pass | extracted pb_core |
+| leak | -2 to 2 nA | 0.0360515 nA (at least -2, at most 2) at ff_hot | pass | extracted pb_core |
+| idd_active | at most 8 uA | 6.2051 uA (at most 8) at tt | pass | extracted pb_core |
+| idd_sleep | at most 100 nA | 5.07451 nA (at most 100) at ff_hot temp=70; 3 values from 1.2093 to 5.0745 | pass | extracted pb_core |
+| wake | at most 50 us | 32.4364 us (at most 50) at ss_cold; 3 values from 22.604 to 32.436 | pass | extracted pb_core |
+| charge_on | -1 to 1 nC | 0.0015048 nC (at least -1, at most 1) at tt; 3 values from 0.0013994 to 0.0015048 | pass | extracted pb_core |
+| charge_off | -1 to 1 nC | 0.000922574 nC (at least -1, at most 1) at ss_cold; 3 values from 0.0006247 to 0.00092257 | pass | extracted pb_core |
+| buf_pm | at least 45 deg | 56.9138 deg (at least 45) at ff_hot; 3 values from 56.914 to 59.371 | pass | extracted pb_core |
+| amp_pm | at least 45 deg | 75.942 deg (at least 45) at ff_hot; 3 values from 75.942 to 77.826 | pass | extracted pb_core |
+| loop_pm | at least 45 deg | 70.9766 deg (at least 45) at ff_hot; 3 values from 70.977 to 72.296 | pass | extracted pb_core |
+| startup | at most 20 us | 3.14566 us (at most 20) at ss_cold; 3 values from 2.4345 to 3.1457 | pass | extracted pb_core |
+| model_err | -5 to 5 mV | 0.116885 mV (at least -5, at most 5) at ff_hot; 3 values from 0.014254 to 0.11689 | pass | model |
+| longrun | at most 100 mV | 69.48 mV (at most 100) at ss_cold; 3 values from 66.625 to 69.48 | pass | model |
+| vddl_loss | at most 100 nA | 3.94057 nA (at most 100) at ff_hot temp=70; 3 values from 1.1688 to 3.9406 | pass | extracted pb_core |
+| vdd_ramp | at most 100 nA | 3.89876 nA (at most 100) at ff_hot temp=70; 3 values from 1.1241 to 3.8988 | pass | extracted pb_core |
+| vdd_on | -1 to 1 nC | 0.764774 nC (at least -1, at most 1) at ff_hot ramp=0.001; 9 values from -0.3927 to 0.76477 | pass | extracted pb_core |
+| vdd_on_ff_4v5 | -1 to 1 nC | 1.00507 nC (at least -1, at most 1) at ff_hot ramp=0.001 vdd=4.5 | open (pending) | extracted pb_core |
+| vdd_dip | -1 to 1 nC | 0.0878448 nC (at least -1, at most 1) at tt dip=1; 3 values from 0.0504 to 0.087845 | pass | extracted pb_core |
+| release_bbm | at least 100 ns | 305.118 ns (at least 100) at ff_hot; 3 values from 305.12 to 501.75 | pass | extracted pb_core |
+| wake_mc_ff_4v5 | at most 50 us | 23.5868 us (at most 50) at ff_hot vdd=4.5 sample 3; 10 values from 16.195 to 23.587 | pass | extracted pb_core |
+| charge_on_mc_ff_4v5 | -1 to 1 nC | 0.00116128 nC (at least -1, at most 1) at ff_hot vdd=4.5 sample 1; 10 values from 0.00079193 to 0.0011613 | pass | extracted pb_core |
+| settle_en_toggle | at most 8 ms | 5.46998 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.9996 to 5.47 | pass | extracted pb_core |
+| window_hi_mc_5v5 | 25 to 65 mV | 56.3732 mV (at least 25, at most 65) at ss_cold vdd=5.5 sample 18; 40 values from 47.325 to 56.373 | pass | extracted pb_core |
+| window_lo_mc_4v5 | 25 to 65 mV | 34.3566 mV (at least 25, at most 65) at ff_hot vdd=4.5 sample 18; 40 values from 34.357 to 43.394 | pass | extracted pb_core |
+| wake_mc | at most 50 us | 40.4118 us (at most 50) at ss_cold sample 1; 10 values from 31.607 to 40.412 | pass | extracted pb_core |
+| leak_mc | -2 to 2 nA | -0.852073 nA (at least -2, at most 2) at ff_hot sample 5; 40 values from -0.85207 to 0.82238 | pass | extracted pb_core |
+| oc_gain | 0.742 to 1.378 nA/mV | 1.59527 nA/mV (at least 0.742, at most 1.378) at ff_hot; 3 values from 0.70065 to 1.5953, 2 outside | open (pending) | extracted pb_core |
+| oc_gain_typical | 0.742 to 1.378 nA/mV | 1.01346 nA/mV (at least 0.742, at most 1.378) at tt | pass | extracted pb_core |
+| oc_null | -10 to 10 mV | -6.60392 mV (at least -10, at most 10) at ff_hot sample 15; 120 values from -6.6039 to 4.7959 | pass | extracted pb_core |
+| ioc_fs | at least 40 nA | 46.4564 nA (at least 40) at ss_cold fs=1 vioc=1.5; 12 values from 46.456 to 85.602 | pass | extracted pb_core |
+| ioc_hold | -1 to 1 nA | 0.179322 nA (at least -1, at most 1) at ff_hot; 3 values from 0.05611 to 0.17932 | pass | extracted pb_core |
+| q_smp | -0.2 to 0.2 nC | 9.56454e-07 nC (at least -0.2, at most 0.2) at ff_hot; 3 values from 7.0924e-07 to 9.5645e-07 | pass | extracted pb_core |
+| q_smp_fall | -0.2 to 0.2 nC | 7.75202e-07 nC (at least -0.2, at most 0.2) at ff_hot; 3 values from 3.9659e-07 to 7.752e-07 | pass | extracted pb_core |
+| idd_active_twin | at most 8 uA | 6.66758 uA (at most 8) at tt ocen=1 | pass | extracted pb_core |
+| idd_sleep_twin | at most 100 nA | 10.2765 nA (at most 100) at ff_hot ocen=1 temp=70; 3 values from 2.7497 to 10.277 | pass | extracted pb_core |
+| leak_twin | -2 to 2 nA | 0.0359746 nA (at least -2, at most 2) at ff_hot ocen=1; 3 values from 0.030547 to 0.035975 | pass | extracted pb_core |
+| settle_twin | at most 8 ms | 5.23813 ms (at most 8) at ss_cold ocen=1 vdl0=0.2; 6 values from 4.7832 to 5.2381 | pass | extracted pb_core |
+| settle_6ms | at most 6 ms | 5.23808 ms (at most 6) at ss_cold vdl0=0.2; 6 values from 4.7831 to 5.2381 | pass (stretch) | extracted pb_core |
+| charge_on_0p2 | -0.2 to 0.2 nC | 0.0015048 nC (at least -0.2, at most 0.2) at tt; 3 values from 0.0013994 to 0.0015048 | pass (stretch) | extracted pb_core |
+| charge_off_0p2 | -0.2 to 0.2 nC | 0.000922574 nC (at least -0.2, at most 0.2) at ss_cold; 3 values from 0.0006247 to 0.00092257 | pass (stretch) | extracted pb_core |
 | core_pm | at least 45 deg | 69.8548 deg (at least 45) at ff_hot; 3 values from 69.855 to 77.698 | pass | extracted pb_core |
 
-In padbalancer: extracted pb_core; schematic pb_ls, pb_bias, pb_ota, pb_rel.
+In padbalancer: extracted pb_core; schematic pb_ls, pb_ls_static, pb_bias, pb_ota, pb_rel and 3 more.
 
-`signoff/pending` is empty. The wake-up over ten mismatch samples at ss_cold (`wake_mc`) was
-the last open row. It was closed by drawing the feedback array in blocks, opening the wake clamp
-ahead of the drivers' release, halving the network's R1*C1 and doubling the amplifier's bias
-(pb_core, pb_rel and pb_bias design notes). The window's edges keep 8.5 mV to their limits where
-the crossings meet mismatch, short of the 10 mV the design aims at, which no row holds (pb_core
-design notes).
+Two rows are open and stand in `signoff/pending`, each with the attempts made on it recorded in
+the design notes:
+
+- `oc_gain`, the track's gain per cycle, is 1.01 nA/mV at tt (row `oc_gain_typical`) but 0.70 at
+  ss_cold and 1.60 at ff_hot, against 0.742 to 1.378. Every bias current comes from the beta
+  multiplier and goes as 1/R, both transconductances follow it, and the gain goes as
+  1/(R^2 C), which the kit's R and C corners spread by about 2.2 against the 1.86 that +-30 %
+  allows. Four designs of the input pair are recorded in the pb_pi design notes.
+- `vdd_on_ff_4v5`, a 1 ms supply ramp at ff, 70 C and 4.5 V, puts 1.00 nC into the electrode
+  against 1 nC, because the core's amplifier starts with VO at VDD and leaves that state only
+  near 2.65 V. Four attempts to hold the release for it are recorded in the pb_rel design notes.
+
+The model's twin-track rows (`twin_end`, `twin_ipcc_q`) are not built yet and stand in the same
+list. The window's edges keep 8.5 mV to their limits where the crossings meet mismatch, short of
+the 10 mV the design aims at, which no row holds (pb_core design notes). The crossings report,
+`doc/crossings.rst`, is from the final core and shows `oc_gain` out of its limits at three of
+the four crossings as well.
 
 The records too long for CI are in `doc/records/`: the window over 300 mismatch samples at each
-corner (`window_mc.rst`) and the model's 100,000-cycle and monophasic runs (`longrun.rst`).
+corner (`window_mc.rst`, made on an earlier core), the model's 100,000-cycle and monophasic runs
+(`longrun.rst`), and the twin track over 60 cycles on transistors (`twin.rst`).
 
 ## Layout
 
