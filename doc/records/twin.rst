@@ -2,7 +2,7 @@ Twin track over 60 cycles
 =========================
 
 Written by ``records/twin.py`` (``make twin``) from ``signoff sim records/twin.toml twin --corner tt --at cath=1.2,0.8 -j 2 --out build/records/twin``, started
-2026-12-21 05:20 UTC on commit bc2e781 and finished 05:47 UTC.
+2026-12-21 08:14 UTC on commit 503036a and finished 08:24 UTC.
 Both runs are the whole macro on transistors at tt (the core extracted, every other block
 as its schematic) with OCEN high, from the integrator's reset and zero residue. The
 bench's stimulator scales its cathodic phase by the factor in the heading and by
@@ -25,95 +25,95 @@ Cathodic phase 1.20 times the anodic
      - charge (nC)
    * - 1
      - -7.70
-     - -5.60
+     - -5.64
      - 0.0168
    * - 2
-     - -12.73
-     - -11.48
-     - 0.0267
+     - -12.72
+     - -11.55
+     - 0.0266
    * - 3
-     - -15.45
-     - -15.77
-     - 0.0320
-   * - 4
-     - -16.47
-     - -18.74
-     - 0.0340
-   * - 5
-     - -16.31
-     - -20.68
-     - 0.0336
-   * - 6
      - -15.39
-     - -21.82
-     - 0.0318
+     - -15.84
+     - 0.0319
+   * - 4
+     - -16.38
+     - -18.81
+     - 0.0338
+   * - 5
+     - -16.20
+     - -20.72
+     - 0.0334
+   * - 6
+     - -15.26
+     - -21.85
+     - 0.0316
    * - 7
-     - -14.02
+     - -13.88
      - -22.38
-     - 0.0292
+     - 0.0289
    * - 8
-     - -12.42
-     - -22.50
-     - 0.0260
+     - -12.28
+     - -22.48
+     - 0.0258
    * - 9
-     - -10.78
-     - -22.35
-     - 0.0228
+     - -10.65
+     - -22.32
+     - 0.0226
    * - 10
-     - -9.21
-     - -22.01
-     - 0.0198
+     - -9.09
+     - -21.98
+     - 0.0195
    * - 11
-     - -7.75
-     - -21.57
-     - 0.0170
+     - -7.65
+     - -21.52
+     - 0.0167
    * - 12
-     - -6.49
-     - -21.09
-     - 0.0145
+     - -6.41
+     - -21.06
+     - 0.0143
    * - 13
-     - -5.42
-     - -20.63
-     - 0.0124
+     - -5.35
+     - -20.59
+     - 0.0123
    * - 14
-     - -4.53
-     - -20.19
-     - 0.0107
+     - -4.48
+     - -20.15
+     - 0.0106
    * - 15
-     - -3.82
-     - -19.79
-     - 0.0093
+     - -3.78
+     - -19.76
+     - 0.0092
    * - 16
-     - -3.27
-     - -19.45
+     - -3.24
+     - -19.43
      - 0.0082
    * - 17
-     - -2.85
-     - -19.17
-     - 0.0074
+     - -2.83
+     - -19.16
+     - 0.0073
    * - 18
-     - -2.55
-     - -18.94
+     - -2.53
+     - -18.93
      - 0.0068
    * - 19
-     - -2.34
-     - -18.75
+     - -2.32
+     - -18.74
      - 0.0064
    * - 20
-     - -2.20
-     - -18.62
+     - -2.18
+     - -18.60
      - 0.0061
    * - 21
-     - -2.11
-     - -18.51
+     - -2.10
+     - -18.50
      - 0.0059
    * - 22
      - -2.06
-     - -18.43
-     - 0.0059
+     - -18.42
+     - 0.0058
    * - 23
-     - -2.05
-     - -18.38
+     - -2.04
+     - -18.37
      - 0.0058
    * - 24
      - -2.05
@@ -125,142 +125,142 @@ Cathodic phase 1.20 times the anodic
      - 0.0059
    * - 26
      - -2.10
-     - -18.31
+     - -18.32
      - 0.0059
    * - 27
      - -2.13
-     - -18.31
+     - -18.32
      - 0.0060
    * - 28
      - -2.16
-     - -18.31
+     - -18.32
      - 0.0060
    * - 29
      - -2.19
-     - -18.32
+     - -18.33
      - 0.0061
    * - 30
-     - -2.22
-     - -18.33
-     - 0.0062
+     - -2.21
+     - -18.34
+     - 0.0061
    * - 31
-     - -2.25
+     - -2.24
      - -18.34
      - 0.0062
    * - 32
-     - -2.27
+     - -2.25
      - -18.35
      - 0.0062
    * - 33
-     - -2.28
-     - -18.35
+     - -2.27
+     - -18.36
      - 0.0063
    * - 34
-     - -2.30
+     - -2.28
      - -18.37
      - 0.0063
    * - 35
-     - -2.32
-     - -18.38
-     - 0.0064
+     - -2.29
+     - -18.37
+     - 0.0063
    * - 36
-     - -2.33
-     - -18.39
-     - 0.0064
+     - -2.30
+     - -18.38
+     - 0.0063
    * - 37
-     - -2.34
+     - -2.31
+     - -18.39
+     - 0.0063
+   * - 38
+     - -2.32
+     - -18.39
+     - 0.0063
+   * - 39
+     - -2.32
      - -18.40
      - 0.0064
-   * - 38
-     - -2.34
-     - -18.41
-     - 0.0064
-   * - 39
-     - -2.34
-     - -18.41
-     - 0.0064
    * - 40
-     - -2.34
-     - -18.41
+     - -2.32
+     - -18.40
      - 0.0064
    * - 41
-     - -2.34
-     - -18.41
+     - -2.32
+     - -18.40
      - 0.0064
    * - 42
-     - -2.34
-     - -18.41
+     - -2.32
+     - -18.40
      - 0.0064
    * - 43
-     - -2.34
+     - -2.32
      - -18.41
      - 0.0064
    * - 44
-     - -2.33
+     - -2.32
      - -18.41
      - 0.0064
    * - 45
-     - -2.33
+     - -2.32
      - -18.41
      - 0.0064
    * - 46
-     - -2.33
+     - -2.32
      - -18.41
      - 0.0064
    * - 47
-     - -2.33
+     - -2.32
      - -18.41
-     - 0.0064
+     - 0.0063
    * - 48
-     - -2.33
+     - -2.32
      - -18.41
-     - 0.0064
+     - 0.0063
    * - 49
-     - -2.33
+     - -2.31
      - -18.41
-     - 0.0064
+     - 0.0063
    * - 50
-     - -2.33
+     - -2.31
      - -18.41
-     - 0.0064
+     - 0.0063
    * - 51
-     - -2.33
+     - -2.31
      - -18.41
-     - 0.0064
+     - 0.0063
    * - 52
-     - -2.32
+     - -2.31
      - -18.41
-     - 0.0064
+     - 0.0063
    * - 53
-     - -2.32
-     - -18.41
-     - 0.0064
-   * - 54
-     - -2.32
-     - -18.43
-     - 0.0064
-   * - 55
      - -2.31
      - -18.40
      - 0.0063
-   * - 56
-     - -2.32
-     - -18.40
-     - 0.0064
-   * - 57
-     - -2.32
-     - -18.40
-     - 0.0064
-   * - 58
-     - -2.32
-     - -18.41
-     - 0.0064
-   * - 59
-     - -2.32
-     - -18.41
-     - 0.0064
-   * - 60
+   * - 54
      - -2.31
+     - -18.41
+     - 0.0063
+   * - 55
+     - -2.31
+     - -18.41
+     - 0.0063
+   * - 56
+     - -2.31
+     - -18.41
+     - 0.0063
+   * - 57
+     - -2.31
+     - -18.41
+     - 0.0063
+   * - 58
+     - -2.31
+     - -18.41
+     - 0.0063
+   * - 59
+     - -2.31
+     - -18.41
+     - 0.0063
+   * - 60
+     - -2.29
      - -18.39
      - 0.0063
 
@@ -278,244 +278,244 @@ Cathodic phase 0.80 times the anodic
      - charge (nC)
    * - 1
      - 6.97
-     - 8.56
+     - 8.64
      - -0.0118
    * - 2
-     - 11.97
-     - 14.50
+     - 11.95
+     - 14.62
      - -0.0215
    * - 3
-     - 15.40
-     - 19.52
-     - -0.0282
+     - 15.34
+     - 19.63
+     - -0.0281
    * - 4
-     - 17.50
-     - 23.66
-     - -0.0323
+     - 17.42
+     - 23.78
+     - -0.0321
    * - 5
-     - 18.51
-     - 27.00
-     - -0.0343
+     - 18.39
+     - 27.11
+     - -0.0340
    * - 6
-     - 18.63
-     - 29.60
-     - -0.0345
+     - 18.49
+     - 29.69
+     - -0.0342
    * - 7
-     - 18.07
-     - 31.55
-     - -0.0334
+     - 17.90
+     - 31.61
+     - -0.0331
    * - 8
-     - 17.00
-     - 32.90
-     - -0.0313
+     - 16.81
+     - 32.93
+     - -0.0310
    * - 9
-     - 15.57
-     - 33.76
-     - -0.0286
+     - 15.37
+     - 33.77
+     - -0.0282
    * - 10
-     - 13.92
-     - 34.18
-     - -0.0253
+     - 13.72
+     - 34.17
+     - -0.0249
    * - 11
-     - 12.15
-     - 34.24
-     - -0.0219
+     - 11.96
+     - 34.21
+     - -0.0215
    * - 12
-     - 10.37
-     - 34.05
-     - -0.0184
+     - 10.19
+     - 33.99
+     - -0.0180
    * - 13
-     - 8.65
-     - 33.64
-     - -0.0150
+     - 8.48
+     - 33.56
+     - -0.0147
    * - 14
-     - 7.04
-     - 33.08
-     - -0.0119
+     - 6.88
+     - 33.01
+     - -0.0116
    * - 15
-     - 5.57
-     - 32.44
-     - -0.0091
+     - 5.44
+     - 32.35
+     - -0.0088
    * - 16
-     - 4.28
-     - 31.76
-     - -0.0065
+     - 4.17
+     - 31.67
+     - -0.0063
    * - 17
-     - 3.17
-     - 31.06
-     - -0.0044
+     - 3.08
+     - 30.98
+     - -0.0042
    * - 18
-     - 2.25
-     - 30.40
-     - -0.0026
+     - 2.18
+     - 30.32
+     - -0.0024
    * - 19
-     - 1.50
-     - 29.77
-     - -0.0011
+     - 1.45
+     - 29.70
+     - -0.0010
    * - 20
-     - 0.92
-     - 29.20
-     - 0.0000
+     - 0.89
+     - 29.14
+     - 0.0001
    * - 21
-     - 0.49
-     - 28.70
+     - 0.47
+     - 28.65
      - 0.0009
    * - 22
      - 0.19
-     - 28.27
+     - 28.23
      - 0.0015
    * - 23
-     - 0.01
-     - 27.91
+     - 0.02
+     - 27.87
      - 0.0018
    * - 24
-     - -0.08
-     - 27.62
+     - -0.06
+     - 27.60
      - 0.0020
    * - 25
-     - -0.09
-     - 27.39
+     - -0.07
+     - 27.38
      - 0.0020
    * - 26
-     - -0.04
+     - -0.02
      - 27.22
      - 0.0019
    * - 27
-     - 0.05
-     - 27.10
+     - 0.08
+     - 27.11
      - 0.0017
    * - 28
-     - 0.17
-     - 27.03
-     - 0.0015
+     - 0.20
+     - 27.04
+     - 0.0014
    * - 29
-     - 0.31
-     - 27.00
+     - 0.34
+     - 27.01
      - 0.0012
    * - 30
-     - 0.47
-     - 26.99
+     - 0.49
+     - 27.01
      - 0.0009
    * - 31
-     - 0.62
-     - 27.01
+     - 0.64
+     - 27.03
      - 0.0006
    * - 32
-     - 0.77
-     - 27.04
+     - 0.78
+     - 27.07
      - 0.0003
    * - 33
-     - 0.90
-     - 27.09
+     - 0.91
+     - 27.11
      - 0.0001
    * - 34
      - 1.03
-     - 27.15
+     - 27.16
      - -0.0002
    * - 35
-     - 1.14
-     - 27.21
+     - 1.13
+     - 27.22
      - -0.0004
    * - 36
-     - 1.23
+     - 1.22
      - 27.27
      - -0.0006
    * - 37
-     - 1.31
-     - 27.32
+     - 1.30
+     - 27.33
      - -0.0007
    * - 38
-     - 1.38
-     - 27.37
-     - -0.0009
+     - 1.36
+     - 27.38
+     - -0.0008
    * - 39
-     - 1.43
-     - 27.42
-     - -0.0010
+     - 1.41
+     - 27.43
+     - -0.0009
    * - 40
-     - 1.46
+     - 1.44
      - 27.47
      - -0.0010
    * - 41
-     - 1.49
+     - 1.47
      - 27.51
-     - -0.0011
+     - -0.0010
    * - 42
-     - 1.50
-     - 27.54
+     - 1.48
+     - 27.56
      - -0.0011
    * - 43
-     - 1.51
+     - 1.48
      - 27.56
      - -0.0011
    * - 44
-     - 1.51
+     - 1.49
      - 27.58
      - -0.0011
    * - 45
-     - 1.51
+     - 1.48
      - 27.59
      - -0.0011
    * - 46
-     - 1.50
-     - 27.60
-     - -0.0011
-   * - 47
-     - 1.49
-     - 27.61
-     - -0.0011
-   * - 48
-     - 1.48
-     - 27.61
-     - -0.0011
-   * - 49
      - 1.47
-     - 27.62
+     - 27.60
      - -0.0010
-   * - 50
+   * - 47
+     - 1.47
+     - 27.61
+     - -0.0010
+   * - 48
      - 1.45
      - 27.61
      - -0.0010
-   * - 51
+   * - 49
      - 1.44
      - 27.61
      - -0.0010
-   * - 52
+   * - 50
      - 1.43
      - 27.61
      - -0.0010
-   * - 53
+   * - 51
      - 1.42
      - 27.60
      - -0.0009
-   * - 54
+   * - 52
      - 1.41
      - 27.60
      - -0.0009
-   * - 55
+   * - 53
      - 1.40
+     - 27.60
+     - -0.0009
+   * - 54
+     - 1.39
+     - 27.59
+     - -0.0009
+   * - 55
+     - 1.38
      - 27.59
      - -0.0009
    * - 56
-     - 1.39
-     - 27.59
+     - 1.38
+     - 27.58
      - -0.0009
    * - 57
-     - 1.39
+     - 1.37
      - 27.58
-     - -0.0009
+     - -0.0008
    * - 58
-     - 1.38
+     - 1.37
      - 27.58
-     - -0.0009
+     - -0.0008
    * - 59
-     - 1.38
+     - 1.36
      - 27.57
-     - -0.0009
+     - -0.0008
    * - 60
-     - 1.38
+     - 1.36
      - 27.58
-     - -0.0009
+     - -0.0008
 
 ``signoff sim`` exited with 0, and its last line was:
 

@@ -18,8 +18,9 @@ samples the residue for the first 300 us of each gap, integrates it, and returns
 the stimulator adds to its cathodic DAC's bias, until the pulses balance and the residue settles
 near zero, where the IPCC idles. The proportional part of the correction is held on a capacitor
 through the rest of the gap and, with the output stage's gates, through the pulse. With the
-cathodic phase 20 % off in either direction the track brings the end-of-gap residue within 2.3 mV
-of zero in about 30 cycles on transistors (`doc/records/twin.rst`).
+cathodic phase 20 % off in either direction the track brings the end-of-gap residue within 2.5 mV
+of zero in about 20 cycles on transistors at tt, with IOC at -18.4 and +27.5 nA, the currents that
+balance the pulses (`make twin` on commit 503036a, `doc/records/twin.rst`).
 
 ```
  VDDL ─┐
