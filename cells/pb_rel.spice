@@ -94,7 +94,7 @@ XGE5 ENGB ENG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1.5 ad=0.29 as=0.29 pd=
 XGE6 ENGB ENG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * break before make
-* REL lifts the park at once and the pass switches follow RELD about 0.5 us later, so the
+* REL lifts the park at once and the pass switches follow RELD 0.3 to 0.5 us later, so the
 * parked gates' charge lands on VOF, which is joined to VO at the top and already driven.
 * RELDB is discharged through XD1S, starved from the timer's filtered bias, so the delay holds
 * at every corner rather than following the inverters' skew. Going to sleep the pass switches

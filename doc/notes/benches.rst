@@ -75,9 +75,10 @@ deck). The change of IOC from the end of the first pulse to the end of the secon
 residues gives the gain per cycle (``oc_gain``), the residue at which the straight line through
 them gives no change (``oc_null``), and the change through the second pulse (``ioc_hold``). The
 integrator starts preset at VDD/2 instead of running a reset, and the gap is 1 ms instead of
-9.8 ms, which cut the run from 74 s to about 35 s at tt. The integrator's droop over a whole gap
-was read once on a full cycle at tt instead: VINT fell 1 mV over 8.4 ms, which is 0.26 mV of
-residue in the null.
+9.8 ms, which cut the run from 74 s to about 35 s at tt (both ``signoff sim`` of the bench, one
+run each, 2026-12-21). The droop over a whole gap was read once instead, on the first version of
+the bench, which ran the full 9.8 ms gap (``signoff sim`` at tt, schematic with the extracted
+core, 2026-12-21): VINT fell 1 mV over 8.4 ms, which is 0.26 mV of residue in the null.
 
 The first short version woke the macro only 590 us before the first pulse. At ss_cold the output
 stage takes about 1 ms to settle after the first wake from the operating point, so the IOC held

@@ -52,7 +52,8 @@ Clamp opened ahead of the drivers
 The timer now has two thresholds on ct. A second inverter, skewed towards its pfet (XE1P W=2 L=4
 against XE1N W=0.5 L=8), trips near 0.57 VDD and raises ENG, which opens the amplifier's clamp.
 The old chain trips near 0.4 VDD and raises REL, which lifts the park, and the pass switches
-follow on RELD about 0.3 us later, as they followed ENG before. VO can then settle on the
+follow on RELD, as they followed ENG before (0.3 to 0.5 us later since the delay was rebuilt, see
+below). VO can then settle on the
 amplifier's offset while the drivers are still parked. Going to sleep, ct rises through both
 thresholds within nanoseconds, so ENG is taken as early or PASS and the clamp closes only after
 the pass switches have opened. The ``wake`` and ``vdd_on`` benches take PASS rising as the
@@ -125,7 +126,8 @@ clamp and the T-network's shunt arm back to VREF, and the operating point that `
 the stability benches need no longer converged: ngspice fell back to a transient of 10 us with
 the bias still off, and ``startup`` at ss_cold read no bias current and ``loop_stb`` at ff_hot no
 gain. Gating the sink leaves no such loop. A dip to 3 V for 100 us now leaves the drivers
-released (0.09 nC into the electrode at tt with a 10 us ramp before it), and the row ``vdd_dip``
+released (0.09 nC into the electrode at tt in the clean-clone sign-off run on 503036a), and the
+row ``vdd_dip``
 holds it at every corner. Asleep, the comparators have no bias and their outputs are pulled
 low (XAS3, XAS4), because floating inputs made the gates behind them draw 10 to 13 uA at ff_hot
 in the first version.
