@@ -20,7 +20,8 @@ Rocen ocensrc ocen 1k
 Rs e el 2k
 Cdl el ret 2.2u
 Vret ret 0 {vdd/2}
-.ic v(el)={vdd/2} v(xdut.vint)={vdd/2 + 2*fs} v(xdut.vp)={vdd/2 + 2*fs}
+.ic v(el)={vdd/2}
+.ic v(xdut.vint)={vdd/2 + 2*fs} v(xdut.vp)={vdd/2 + 2*fs}
 
 .control
 set num_threads=1

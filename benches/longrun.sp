@@ -4,7 +4,8 @@
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
-Ndut vddl vdd 0 en e pbmodel
+Ndut vddl vdd 0 en e 0 0 0 ioc pbmodel
+Vioc ioc 0 0.9
 
 * EN low for the first 210 us of every 10 ms cycle
 Ven ensrc 0 PULSE(0 {vddl} 210u 5n 5n {10m - 210u - 10n} 10m)

@@ -317,6 +317,32 @@ def track(folder):
     return figures
 
 
+def twin_gaps(path):
+    """Every gap of a twin-track run after the first pulse: its end and the state there.
+
+    A gap runs from EN rising to 1 us before EN falls again, or to the run's end. Each row
+    holds the gap's end, the residue and IOC there, and the macro's charge into E over the gap.
+    """
+    table = read_table(path, ["time", "residue", "iout", "imacro", "v(en)", "v(vddl)"])
+    t = table["time"]
+    half = 0.5 * table["v(vddl)"][0]
+    rises = crossings(t, table["v(en)"], half)
+    falls = crossings(t, -table["v(en)"], -half)
+    rows = []
+    for start in rises[1:]:
+        later = [fall for fall in falls if fall > start]
+        stop = later[0] - 1e-6 if later else t[-1]
+        rows.append({
+            "end": stop,
+            "residue": value_at(t, table["residue"], stop),
+            "ioc": value_at(t, table["iout"], stop),
+            "charge": integral(t, table["imacro"], start, stop),
+        })
+    if not rows:
+        raise MeasureError(f"{path}: no gap after a pulse")
+    return rows
+
+
 def ioc_fs(folder):
     """IOC at full correction on the side the deck chose, as a magnitude on that side.
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: fit model/padbalancer.va at this corner, check it against the transistors, run it long."""
 
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,17 @@ from model import fit  # noqa: E402
 
 CYCLE = 10e-3
 VDL0 = 0.2
+
+# twin track: cycles from reset, the cycles judged, the state handed to the transistors
+TWIN_CYCLES = 100
+TWIN_JUDGED = (81, 100)
+TWIN_HANDOVER = 95
+TWIN_CHECKED = 3
+# the track bench's pulse, from EN falling to the end of the anodic phase
+PULSE_END = 210e-6
+# the model's time constant of IOC's drift asleep, and the scale of V_int's leak
+TAU_HOLD = 1e-3
+LEAK_V = 50e-3
 
 # the corner's header and cells, supplies and the macro, for the fit decks below
 DECK_HEAD = """\
@@ -112,10 +124,12 @@ def model_deck(path, corner, card, osdi, extra=()):
         lowered = line.lower()
         if lowered.startswith(".include") or lowered.startswith(".model pbmodel"):
             continue
+        # presets of the macro's inner nodes; the model takes its state from its card
+        if lowered.startswith(".ic") and "xdut." in lowered:
+            continue
         match = re.match(r"^[XN]dut\s+(.*?)\s+(padbalancer|pbmodel)\s*$", line, re.IGNORECASE)
         if match:
-            # the model has the IPCC's five pins; the track's pins stay with their sources
-            line = f"Ndut {' '.join(match.group(1).split()[:5])} pbmodel"
+            line = f"Ndut {match.group(1)} pbmodel"
             replaced += 1
         if lowered.startswith("wrdata"):
             # the model has no inner nodes
@@ -240,6 +254,293 @@ def run_longrun(folder, corner, card, osdi, cycles, vdl0=VDL0, anodic=0.8e-3,
     return read_longrun(folder, cycles)
 
 
+def set_params(text, **values):
+    """Set parameters in a deck's own .param lines; each one must be there."""
+    for name, value in values.items():
+        # a corner's header may carry the same name; every .param line that sets it is changed
+        text, count = re.subn(rf"^(\.param\b.*\b{name}=)\S+", rf"\g<1>{value:.9g}", text,
+                              flags=re.MULTILINE)
+        if count == 0:
+            raise BenchError(f"no .param {name} to set")
+    return text
+
+
+def add_to_wrdata(text, table, columns):
+    """Write `columns` beside every wrdata line that writes `table`."""
+    text, count = re.subn(rf"^(wrdata {re.escape(table)}\b.*)$", rf"\g<1> {columns}", text,
+                          flags=re.MULTILINE)
+    if count == 0:
+        raise BenchError(f"no wrdata line writes {table}")
+    return text
+
+
+TRACK_PROBES = {
+    "track_pos.dat": "track_pos_nodes.dat",
+    "track_neg.dat": "track_neg_nodes.dat",
+}
+
+
+def track_deck(header, netlist):
+    """The track bench on transistors, writing V_int, VP and the supply current beside its tables."""
+    text = transistor_deck(os.path.join(ROOT, "benches", "track.sp"), header, netlist)
+    for table, nodes in TRACK_PROBES.items():
+        text, count = re.subn(
+            rf"^(wrdata {re.escape(table)}\b.*)$",
+            rf"\g<1>\nlet idd_all = -i(Vdd) - i(Vddl)\n"
+            rf"wrdata {nodes} v(xdut.vint) v(xdut.vp) v(xdut.vref) v(en) v(smp) v(vddl) idd_all",
+            text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"benches/track.sp: no single wrdata line for {table}")
+    return text
+
+
+def read_track_nodes(folder):
+    """Changes of V_int, VP - V_int and VP over each run's cycle, V_int's leak, and the track's current.
+
+    V_int and VP - V_int are read at the gap's start and end, VP at the end of each pulse, as
+    the bench reads IOC. V_int's leak is its slope from 50 us after SMP falls to the gap's end,
+    at its mean distance from VREF there. The supply current is the mean over 100 us before the
+    first pulse.
+    """
+    runs = {}
+    for sign, table in (("pos", "track_pos.dat"), ("neg", "track_neg.dat")):
+        cycle = measure.track_cycle(os.path.join(folder, table))
+        nodes = measure.read_table(os.path.join(folder, TRACK_PROBES[table]),
+                                   ["time", "v(xdut.vint)", "v(xdut.vp)", "v(xdut.vref)",
+                                    "v(en)", "v(smp)", "v(vddl)", "idd_all"])
+        t = nodes["time"]
+        vint, vp = nodes["v(xdut.vint)"], nodes["v(xdut.vp)"]
+        half = 0.5 * nodes["v(vddl)"][0]
+        first = measure.crossing(t, nodes["v(en)"], half, rising=False)
+        gap = measure.crossing(t, nodes["v(en)"], half, rising=True, after=first)
+        second = measure.crossing(t, nodes["v(en)"], half, rising=False, after=gap)
+        held = measure.crossing(t, nodes["v(smp)"], half, rising=False, after=gap) + 50e-6
+        end = second - 1e-6
+        if not end - held > 200e-6:
+            raise BenchError(f"{table}: under 200 us between the sample and the gap's end")
+
+        def at(v, when):
+            return measure.value_at(t, v, when)
+
+        runs[sign] = {
+            "residue": cycle["residue"], "ioc": cycle["change"],
+            "vint": at(vint, end) - at(vint, gap),
+            "vp_int": (at(vp, end) - at(vint, end)) - (at(vp, gap) - at(vint, gap)),
+            "vp": at(vp, second + PULSE_END) - at(vp, first + PULSE_END),
+            "leak": (at(vint, end) - at(vint, held)) / (end - held),
+            "leak_at": measure.mean_over(t, vint - nodes["v(xdut.vref)"], held, end),
+            "idd": measure.mean_over(t, nodes["idd_all"], first - 100e-6, first - 1e-6),
+        }
+    return runs
+
+
+def fit_track(track_folder, source_folder, sink_folder, idd_awake, temp):
+    """The track's parameters from the track bench and both full-scale runs, on transistors."""
+    runs = read_track_nodes(track_folder)
+    pair = {key: (runs["pos"][key], runs["neg"][key]) for key in runs["pos"]}
+    k_int, k_p, g2 = fit.track_split(pair["residue"], pair["vint"], pair["vp_int"], pair["vp"],
+                                     pair["ioc"])
+    leak_c, leak_l = fit.leak(pair["leak_at"], pair["leak"], LEAK_V)
+    figures = measure.track(track_folder)
+    source = measure.ioc_fs(source_folder)["ioc_na"] * 1e-9
+    sink = measure.ioc_fs(sink_folder)["ioc_na"] * 1e-9
+    # the full-scale runs preset V_int and VP 2 V from VREF
+    linear = g2 * 2.0
+    # Gm's input scale is a weak-inversion pair's 2 n kT/q, with n = 1.3; it is not fitted
+    x_sat = 2 * 1.3 * 1.380649e-23 * (273.15 + temp) / 1.602176634e-19
+    return {
+        "k_int": k_int, "k_p": k_p, "g2": g2, "leak_c": leak_c, "leak_l": leak_l,
+        "gain_na_mv": figures["gain_na_mv"], "null_mv": figures["null_mv"],
+        "hold_na": figures["hold_na"],
+        "ioc_src": fit.full_scale(linear, source), "ioc_snk": fit.full_scale(linear, sink),
+        "ioc_fs_src_na": source * 1e9, "ioc_fs_snk_na": sink * 1e9,
+        "idd_track": max(0.5 * (runs["pos"]["idd"] + runs["neg"]["idd"]) - idd_awake, 0.0),
+        "x_sat": x_sat,
+    }
+
+
+def track_values(tracked, gm_int, x_null):
+    """The model's track parameters; the hold drifts over the bench's 211 us of sleep."""
+    return {
+        "gm_int": gm_int, "cp_ratio": tracked["k_p"] / tracked["k_int"],
+        "x_sat": tracked["x_sat"], "x_null": x_null, "g2": tracked["g2"],
+        "ioc_src": tracked["ioc_src"], "ioc_snk": tracked["ioc_snk"],
+        "hold_shift": tracked["hold_na"] * 1e-9 / -math.expm1(-(PULSE_END + 1e-6) / TAU_HOLD),
+        "idd_track": tracked["idd_track"],
+        "leak_c": tracked["leak_c"], "leak_l": tracked["leak_l"], "leak_v": LEAK_V,
+    }
+
+
+def card_with(card, values):
+    return card + " " + " ".join(f"{k}={v:.6g}" for k, v in values.items())
+
+
+def model_track(folder, corner, card, osdi):
+    text = model_deck(os.path.join(ROOT, "benches", "track.sp"), corner, card, osdi)
+    finish(start(folder, "track", text))
+    return measure.track(folder)
+
+
+def calibrate_track(folder, corner, card, osdi, tracked, window):
+    """Gm over C_int and the null, so that the model's track bench reads the transistors' gain and null.
+
+    The first guess spreads the integral term's change evenly over the model's sample. The
+    model's own run of the track bench then scales Gm, in which the loop is linear, shifts the
+    null by what it misses, and a second run checks both.
+    """
+    gm_int = tracked["k_int"] / window
+    x_null = tracked["null_mv"] * 1e-3
+    first = model_track(os.path.join(folder, "first"), corner,
+                        card_with(card, track_values(tracked, gm_int, x_null)), osdi)
+    if not first["gain_na_mv"] > 0:
+        raise BenchError("the model's track does not follow the residue")
+    gm_int *= tracked["gain_na_mv"] / first["gain_na_mv"]
+    x_null += (tracked["null_mv"] - first["null_mv"]) * 1e-3
+    values = track_values(tracked, gm_int, x_null)
+    check = model_track(os.path.join(folder, "check"), corner, card_with(card, values), osdi)
+    return values, check
+
+
+def twin_deck(path_maker, cycles, cath, **state):
+    text = path_maker(os.path.join(ROOT, "benches", "twin.sp"))
+    return set_params(text, cycles=cycles, cath=cath, **state)
+
+
+def twin_rows(folder, cycles):
+    rows = measure.twin_gaps(os.path.join(folder, "twin.dat"))
+    if len(rows) != cycles:
+        raise BenchError(f"{folder}: {len(rows)} gaps, expected {cycles}")
+    return rows
+
+
+def run_twin(folder, header, netlist, corner, card, osdi, cath):
+    """The model from reset over TWIN_CYCLES, then the last cycles on transistors from its state."""
+    def model_text(path):
+        return model_deck(path, corner, card, osdi)
+
+    text = add_to_wrdata(twin_deck(model_text, TWIN_CYCLES, cath), "twin.dat",
+                         "ndut#wint ndut#wp")
+    long_folder = os.path.join(folder, "model_twin")
+    finish(start(long_folder, "twin", text))
+    rows = twin_rows(long_folder, TWIN_CYCLES)
+    table = measure.read_table(os.path.join(long_folder, "twin.dat"),
+                               ["time", "ndut#wint", "ndut#wp"])
+    handover = rows[TWIN_HANDOVER - 1]["end"]
+    state = {
+        "vdl0": rows[TWIN_HANDOVER - 1]["residue"],
+        "vint0": measure.value_at(table["time"], table["ndut#wint"], handover),
+        "vp0": measure.value_at(table["time"], table["ndut#wp"], handover),
+    }
+
+    # the same continuation on both, from the model's state at the handover
+    def transistor_text(path):
+        return transistor_deck(path, header, netlist)
+
+    def preset_model_text(path):
+        return model_deck(path, corner, card_with(card, {"wint0": state["vint0"],
+                                                         "wp0": state["vp0"]}), osdi)
+
+    on_transistors = os.path.join(folder, "transistor_check")
+    on_model = os.path.join(folder, "model_check")
+    finish(start(on_transistors, "twin", twin_deck(transistor_text, TWIN_CHECKED, cath, rst=0,
+                                                   **state)),
+           start(on_model, "twin", twin_deck(preset_model_text, TWIN_CHECKED, cath, rst=0,
+                                             **state)))
+    checked = twin_rows(on_transistors, TWIN_CHECKED)
+    expected = twin_rows(on_model, TWIN_CHECKED)
+    return rows, state, checked, expected
+
+
+def write_twin_table(folder, rows):
+    """Each gap of the model's run, for the datasheet."""
+    with open(os.path.join(folder, "twin_cycles.csv"), "w") as handle:
+        handle.write("gap,residue_mv,ioc_na,charge_nc\n")
+        for number, row in enumerate(rows, start=1):
+            handle.write(f"{number},{row['residue'] * 1e3:.4f},{row['ioc'] * 1e9:.4f},"
+                         f"{row['charge'] * 1e9:.5f}\n")
+
+
+def twin_main(folder, header, netlist, cath):
+    """Twin-track figures: fit the IPCC and the track, run the model from reset, check on transistors."""
+    began = time.monotonic()
+    osdi = compile_model(folder)
+    corner = corner_lines(header)
+    head = DECK_HEAD.format(header=header, netlist=netlist, root=ROOT)
+    folders = {name: os.path.join(folder, name)
+               for name in ("sweep", "lag", "wake", "track", "ioc_source", "ioc_sink")}
+
+    def full_scale_deck(side):
+        text = transistor_deck(os.path.join(ROOT, "benches", "ioc_fs.sp"), header, netlist)
+        return set_params(text, fs=side)
+
+    finish(
+        start(folders["sweep"], "sweep", SWEEP_DECK.format(head=head)),
+        start(folders["lag"], "lag", LAG_DECK.format(head=head)),
+        start(folders["wake"], "wake", transistor_deck(
+            os.path.join(ROOT, "benches", "wake.sp"), header, netlist)),
+        start(folders["track"], "track", track_deck(header, netlist)),
+        start(folders["ioc_source"], "ioc_fs", full_scale_deck(1)),
+        start(folders["ioc_sink"], "ioc_fs", full_scale_deck(-1)),
+    )
+    fitted = read_fit(folders["sweep"], folders["lag"])
+    wake = measure.wake(folders["wake"])["wake_us"] * 1e-6
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise BenchError("SIGNOFF_TEMP is not set")
+    temp = float(temp)
+    tracked = fit_track(folders["track"], folders["ioc_source"], folders["ioc_sink"],
+                        fitted["idd_awake"], temp)
+    ipcc_card = model_card(fitted, wake)
+    transistor_s = time.monotonic() - began
+
+    # the model's sample is SMP's 300 us less its release
+    values, check = calibrate_track(os.path.join(folder, "model_track"), corner, ipcc_card, osdi,
+                                    tracked, 300e-6 - wake)
+    card = card_with(ipcc_card, values)
+    rows, state, checked, expected = run_twin(folder, header, netlist, corner, card, osdi, cath)
+    write_twin_table(folder, rows)
+
+    judged = [row["residue"] for row in rows[TWIN_JUDGED[0] - 1:TWIN_JUDGED[1]]]
+    errors = [a["residue"] - b["residue"] for a, b in zip(checked, expected)]
+    window = 300e-6 - wake
+    scale = 0.8e-3 * 100e-6 / 110e-9 / 2.2e-6
+    print(card)
+    figures = {
+        "twin_end_mv": max(judged, key=abs) * 1e3,
+        "twin_ipcc_q_nc": abs(rows[-1]["charge"]) * 1e9,
+        "twin_err_mv": max(errors, key=abs) * 1e3,
+        "twin_ioc_end_na": rows[-1]["ioc"] * 1e9,
+        "handover_residue_mv": state["vdl0"] * 1e3,
+        "handover_vint_mv": state["vint0"] * 1e3,
+        "handover_vp_mv": state["vp0"] * 1e3,
+        "ki": values["g2"] * tracked["k_int"] * scale,
+        "kp": values["g2"] * tracked["k_p"] * scale,
+        "g2_ns": values["g2"] * 1e9,
+        "gm_int_per_ms": values["gm_int"] * 1e-3,
+        "cp_ratio": values["cp_ratio"],
+        "x_null_mv": values["x_null"] * 1e3,
+        "sample_us": window * 1e6,
+        "gain_transistor_na_mv": tracked["gain_na_mv"],
+        "gain_model_na_mv": check["gain_na_mv"],
+        "null_transistor_mv": tracked["null_mv"],
+        "null_model_mv": check["null_mv"],
+        "hold_transistor_na": tracked["hold_na"],
+        "hold_model_na": check["hold_na"],
+        "ioc_fs_src_na": tracked["ioc_fs_src_na"],
+        "ioc_fs_snk_na": tracked["ioc_fs_snk_na"],
+        "idd_track_ua": values["idd_track"] * 1e6,
+        "leak_c_v_s": values["leak_c"],
+        "leak_l_v_s": values["leak_l"],
+        "transistor_s": transistor_s,
+        "twin_s": time.monotonic() - began - transistor_s,
+    }
+    for number, (a, b) in enumerate(zip(checked, expected), start=TWIN_HANDOVER + 1):
+        figures[f"check_{number}_transistor_mv"] = a["residue"] * 1e3
+        figures[f"check_{number}_model_mv"] = b["residue"] * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -247,6 +548,15 @@ def main():
     if not (folder and header and netlist):
         sys.stderr.write("model_bench.py: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
+    cath = os.environ.get("SIGNOFF_CATH")
+    if cath is not None:
+        try:
+            twin_main(folder, header, netlist, float(cath))
+        except (BenchError, fit.FitError, measure.MeasureError, OSError, ValueError) as error:
+            sys.stderr.write(f"model_bench.py: {error}\n")
+            return 1
+        return 0
+
     began = time.monotonic()
     try:
         osdi = compile_model(folder)

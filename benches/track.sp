@@ -29,7 +29,8 @@ Rsmp smpsrc smp 1k
 Rs e el 2k
 Cdl el ret 2.2u IC={vr}
 Vret ret 0 {vdd/2}
-.ic v(el)={vdd/2 + vr} v(xdut.vint)={vdd/2} v(xdut.vp)={vdd/2}
+.ic v(el)={vdd/2 + vr}
+.ic v(xdut.vint)={vdd/2} v(xdut.vp)={vdd/2}
 
 * stimulator: the cathodic phase scaled by 1 + IOC/110 nA, anodic 0.8 mA
 Vcath cath 0 PWL(0 0 1.51m 0 1.511m 1 1.61m 1 1.611m 0 2.73m 0 2.731m 1 2.83m 1 2.831m 0)

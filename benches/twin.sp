@@ -2,8 +2,10 @@
 .include cells/pb_vref.spice
 .include cells/padbalancer.spice
 
-* cath scales the cathodic phase against the anodic one before the track's correction
-.param cycles=60 cath=1.2
+* cath scales the cathodic phase against the anodic one before the track's correction. A run
+* from reset has rst=1; one that continues another presets the double layer and the integrator
+* (vint0 is V_int - VREF, vp0 is VP - V_int) and keeps RST low.
+.param cycles=60 cath=1.2 rst=1 vdl0=0 vint0=0 vp0=0
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
@@ -20,16 +22,16 @@ Venoff ensrc enon PULSE(0 {-vddl} 1m 5n 5n 210u 10m)
 Ren ensrc en 1k
 Vocen ocensrc 0 {vddl}
 Rocen ocensrc ocen 1k
-Vrst rstsrc 0 PWL(0 {vddl} 500u {vddl} 500.005u 0)
+Vrst rstsrc 0 PWL(0 {vddl*rst} 500u {vddl*rst} 500.005u 0)
 Rrst rstsrc rst 1k
 Vsmp smpsrc 0 PULSE(0 {vddl} 1.21m 5n 5n 300u 10m)
 Rsmp smpsrc smp 1k
 
 Rs e el 2k
-* double layer preset to zero residue
 Cdl el ret 2.2u
 Vret ret 0 {vdd/2}
-.ic v(el)={vdd/2}
+.ic v(el)={vdd/2 + vdl0}
+.ic v(xdut.vint)={vdd/2 + vint0} v(xdut.vp)={vdd/2 + vint0 + vp0}
 
 * stimulator: cathodic 100 us scaled by cath and by 1 + IOC/110 nA, then anodic 0.8 mA
 Vcath cathode 0 PULSE(0 1 1.01m 1u 1u 99u 10m)

@@ -211,3 +211,40 @@ def fit_lag(t, vo, t_step, step):
     if not tau > 0 or tau > 0.5 * (t[-1] - t_step):
         raise FitError("VO does not settle within the run")
     return gain, tau
+
+
+def track_split(residue, vint, vp_int, vp, ioc):
+    """The track's terms from two samples of opposite residue, each value a (plus, minus) pair.
+
+    residue is the residue held through the sample; vint, vp_int, vp and ioc are the changes of
+    V_int, VP - V_int, VP and IOC over the cycle. Returns the integral and proportional terms'
+    changes per volt of residue, and the output stage's G2 as the change of IOC per change of VP.
+    """
+    span = residue[0] - residue[1]
+    if not span > 10e-3:
+        raise FitError(f"the two residues are only {span * 1e3:.3g} mV apart")
+    k_int = (vint[0] - vint[1]) / span
+    k_p = (vp_int[0] - vp_int[1]) / span
+    moved = vp[0] - vp[1]
+    if not (k_int > 0 and k_p > 0 and moved > 0):
+        raise FitError("V_int or VP does not rise with the residue")
+    g2 = (ioc[0] - ioc[1]) / moved
+    if not g2 > 0:
+        raise FitError("IOC does not rise with VP")
+    return k_int, k_p, g2
+
+
+def full_scale(linear, measured):
+    """The limit m of I = i / (1 + (i/m)^4)^(1/4) that turns the linear value into the measured one."""
+    if not 0 < measured < linear:
+        raise FitError(f"full scale {measured:.3g} A is not below the linear {linear:.3g} A")
+    return (measured ** -4 - linear ** -4) ** -0.25
+
+
+def leak(level, slope, scale):
+    """V_int's leak as c - l tanh(w / scale) from its slope at two levels w either side of VREF."""
+    spread = math.tanh(level[0] / scale) - math.tanh(level[1] / scale)
+    if not abs(spread) > 0.1:
+        raise FitError("the two levels of V_int are too close to tell its leak apart")
+    towards = (slope[1] - slope[0]) / spread
+    return slope[0] + towards * math.tanh(level[0] / scale), towards

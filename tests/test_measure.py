@@ -562,3 +562,36 @@ def test_sleep_takes_off_only_sourced_ioc(tmp_path):
     assert figures["idd_na"] == pytest.approx(40.0, abs=1e-6)
     # half of the last 100 us sources 25 nA, the other half sinks and takes nothing off
     assert figures["idd_less_ioc_na"] == pytest.approx(27.5, abs=0.3)
+
+
+def twin_table(path, residues, charge_current=0.0):
+    """Cycles of 10 ms from 1 ms, asleep for 210 us each; the residue steps at each pulse."""
+    t = np.linspace(0, 1e-3 + len(residues) * 10e-3, 20001)
+    phase = (t - 1e-3) % 10e-3
+    en = np.where((t >= 1e-3) & (phase < 210e-6), 0.0, 1.8)
+    en[t < 10e-6] = 0.0
+    index = np.clip(np.floor((t - 1e-3) / 10e-3).astype(int), -1, len(residues) - 1)
+    residue = np.where(index >= 0, np.take(residues, np.maximum(index, 0)), 0.0)
+    write_table(path, {"time": t, "residue": residue, "iout": residue * 1e-6,
+                       "imacro": np.full_like(t, charge_current), "v(en)": en,
+                       "v(vddl)": np.full_like(t, 1.8)})
+
+
+def test_twin_gaps_known(tmp_path):
+    path = tmp_path / "twin.dat"
+    twin_table(path, [0.01, -0.005, 0.002], charge_current=1e-9)
+    rows = measure.twin_gaps(str(path))
+    assert [row["residue"] for row in rows] == pytest.approx([0.01, -0.005, 0.002], abs=1e-9)
+    # each gap but the last runs from 1.21 ms to 1 us before the next pulse
+    assert rows[0]["charge"] == pytest.approx(1e-9 * (10e-3 - 210e-6 - 1e-6), rel=2e-3)
+    assert rows[-1]["end"] == pytest.approx(31e-3, abs=5e-6)
+
+
+def test_twin_gaps_without_a_pulse_fails(tmp_path):
+    path = tmp_path / "twin.dat"
+    t = np.linspace(0, 5e-3, 101)
+    en = np.where(t < 10e-6, 0.0, 1.8)
+    write_table(path, {"time": t, "residue": np.zeros_like(t), "iout": np.zeros_like(t),
+                       "imacro": np.zeros_like(t), "v(en)": en, "v(vddl)": np.full_like(t, 1.8)})
+    with pytest.raises(measure.MeasureError):
+        measure.twin_gaps(str(path))

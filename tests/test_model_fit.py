@@ -151,3 +151,51 @@ def test_static_sweep_one_way_fails():
     x = np.linspace(-0.15, 0.15, 601)
     with pytest.raises(fit.FitError):
         fit.static_sweep(x, np.zeros_like(x))
+
+
+def test_track_split_known():
+    # +20 and -20 mV held: V_int moves 4 V/V, VP - V_int 24 V/V, and IOC 40 nA per volt of VP
+    residue = (0.02, -0.02)
+    vint = (0.08, -0.08)
+    vp_int = (0.48, -0.48)
+    vp = (0.56, -0.56)
+    ioc = (22.4e-9, -22.4e-9)
+    k_int, k_p, g2 = fit.track_split(residue, vint, vp_int, vp, ioc)
+    assert k_int == pytest.approx(4.0)
+    assert k_p == pytest.approx(24.0)
+    assert g2 == pytest.approx(40e-9)
+
+
+def test_track_split_of_a_reversed_track_fails():
+    with pytest.raises(fit.FitError):
+        fit.track_split((0.02, -0.02), (-0.08, 0.08), (0.48, -0.48), (0.4, -0.4), (1e-9, -1e-9))
+
+
+def test_track_split_of_equal_residues_fails():
+    with pytest.raises(fit.FitError):
+        fit.track_split((0.02, 0.015), (0.08, 0.06), (0.48, 0.4), (0.5, 0.4), (1e-9, 0.5e-9))
+
+
+def test_full_scale_round_trip():
+    limit = 50e-9
+    linear = 80e-9
+    measured = linear / (1 + (linear / limit) ** 4) ** 0.25
+    assert fit.full_scale(linear, measured) == pytest.approx(limit)
+
+
+def test_full_scale_above_the_linear_value_fails():
+    with pytest.raises(fit.FitError):
+        fit.full_scale(40e-9, 45e-9)
+
+
+def test_leak_recovered():
+    scale = 0.05
+    constant, towards = 0.3, 0.4
+    levels = (0.07, -0.075)
+    slopes = [constant - towards * math.tanh(w / scale) for w in levels]
+    assert fit.leak(levels, slopes, scale) == pytest.approx((constant, towards))
+
+
+def test_leak_from_one_level_fails():
+    with pytest.raises(fit.FitError):
+        fit.leak((0.07, 0.069), (0.1, 0.1), 0.05)
