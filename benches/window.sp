@@ -18,7 +18,7 @@ Ve e mid PWL(0 0 200u 0 1.7m -0.15 4.7m 0.15 6.2m 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1u 6.2m 0.2m 2u
+tran 1u 6.2m 0.2m 5u
 let x = v(e) - v(mid)
 let isink = -i(Ve)
 let delta = v(xdut.vref) - v(mid)

@@ -99,11 +99,4 @@ XRSV VINT RST5B VREF VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd
 XRSPN VP RST5 VINT VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRSPP VP RST5B VINT VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire estimate
-CWO O VSS 5f
-CWD D VSS 5f
-CWT TAIL VSS 5f
-CWVP VP VSS 5f
-CWVINT VINT VSS 5f
-
 .ends pb_pi

@@ -246,9 +246,12 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        window, so after the window it holds Gm*t_s*r/C_p through the rest of the gap and, as
        the output stage's held gates, through the pulse. Ki = 0.05 and Kp = 0.3 on 2.2 uF, poles
        inside the unit circle from 1.1 to 4.4 uF (pb_pi design notes).
-     - ``oc_gain`` on transistors at every corner, and ``make twin`` (60 cycles on transistors
-       at tt, ``doc/records/twin.rst``). The model's ``twin_end`` is not built yet and stands in
-       the pending list.
+     - ``oc_gain`` on transistors at every corner. ``twin_end`` on the model at every corner
+       from reset, cathodic phase 20 % strong and weak, and ``twin_err``, three cycles on
+       transistors from the model's state at gap 95 against the model. ``make twin`` (60 cycles
+       on transistors at tt, with the model beside them, ``doc/records/twin.rst``) and
+       ``make twinrun`` (1000 cycles on the model at each corner on 1.1, 2.2 and 4.4 uF,
+       ``doc/records/twinrun.rst``).
    * - T2
      - With the sample switch on the input alone Gm integrates the held input for the rest of
        the gap, 33 times the intended gain.
@@ -256,8 +259,9 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - Gm's output is steered to the stack only inside the window and to a follower of VP
        outside it, and pb_smp ties Gm's input to VREF while the sample switch is open.
      - ``oc_gain`` and ``oc_null`` at every corner, and the planted fault
-       ``gm_output_switch_closed`` (the stack switch tied closed), caught by
-       ``oc_gain_typical``. pb_smp's tie of Gm's input to VREF
+       ``gm_output_switch_closed`` (Gm's output strapped to VP in the drawn pb_pi and its
+       schematic, as if the stack switch were tied closed), caught by ``oc_gain_typical``.
+       pb_smp's tie of Gm's input to VREF
        means a closed switch with the dummy switch also stuck would go unseen, because Gm then
        only integrates its own offset.
    * - T3
@@ -273,8 +277,8 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - B
      - The row compares the IPCC's charge in gap 100 with a tenth of the 16 nC that a 20 %
        mismatch leaves a pulse.
-     - ``twin_ipcc_q`` on the model, not built yet and in the pending list. ``make twin`` records
-       the charge per gap on transistors.
+     - ``twin_ipcc_q`` on the model at every corner, both signs. ``make twin`` records the
+       charge per gap on transistors.
    * - T5
      - ``oc_gain`` at +20 mV alone carries the null, and a "design value" is no number a row can
        hold.

@@ -6,7 +6,7 @@ import re
 import sys
 import tomllib
 
-CONFIGS = ["signoff/padbalancer.toml", "signoff/pb_core.toml"]
+CONFIGS = ["signoff/padbalancer.toml", "signoff/pb_core.toml", "signoff/pb_pi.toml"]
 SCHEMATIC_NOTE = re.compile(r"^(.*): simulated from the SPICE netlist, with no layout extracted$")
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), ([^:]+): (.*)$")
 
@@ -75,7 +75,10 @@ def main(folder):
             row = rows.get(row_name)
             if row is None:
                 continue
-            kind = "model" if row["figure"].startswith("model.") else where
+            kind = where
+            if row["figure"].startswith("model."):
+                # a row of the model against the transistors names both
+                kind = f"model against {where}" if row["figure"].endswith("err_mv") else "model"
             lines.append(f"| {row_name} | {limit(row)} | {text} | {status} | {kind} |")
     print("\n".join(lines))
     for line in sources:

@@ -2,7 +2,8 @@ Behavioural model
 =================
 
 ``model/padbalancer.va`` is a Verilog-A model of the whole macro with the top level's pins
-(VDDL, VDD, VSS, EN, E), so it drops into a bench in place of ``padbalancer``. It is compiled by
+(VDDL, VDD, VSS, EN, E, OCEN, SMP, RST, IOC), so it drops into a bench in place of
+``padbalancer``. It is compiled by
 OpenVAF (``make model``) and loaded in ngspice with ``pre_osdi``. It is continuous in time,
 because OpenVAF compiles the event functions (cross, timer, transition, absdelay) but gets them
 wrong.
@@ -131,6 +132,79 @@ The largest residue of the 1000-cycle run is the end of the first gap, from +200
 residue settles at the upper or lower edge, whichever the current block of cathodic amplitude
 pushes towards. The transistor runs take about 60 s at each corner and the 1000 cycles of the
 model 7 to 9 s. The 100,000-cycle runs and the monophasic run are in ``doc/records/longrun.rst``.
+
+Twin track
+----------
+
+The model has the top level's nine pins, so OCEN, SMP, RST and IOC work as on the macro. The
+track keeps three states, each a voltage on an inner node:
+
+* w_int, the integral term, V_int - VREF on the transistors;
+* w_p, the proportional term, VP - V_int;
+* h, the output stage's input, which follows w_int + w_p while EN is high and is held on the
+  stage's gates through the pulse.
+
+The window is SMP while the drivers are released (the smooth step of the awake state), so that
+the model's sample starts at t_wake as its drivers do. SMP before the release resets w_p, as
+PR5 does on the transistors. Inside the window both terms integrate the residue through Gm,
+limited as a weak-inversion pair with its offset as the null:
+
+    dw_int/dt = (Gm/C_int) x_sat tanh((x - x_null) / x_sat),   dw_p/dt = (C_int/C_p) dw_int/dt
+
+Outside it both hold. RST, or OCEN low, clears both terms with a 1 us time constant. V_int
+leaks at all times by leak_c - leak_l tanh(w_int / 50 mV), a constant part and a part towards
+VREF that saturates as a switch's subthreshold current does. Asleep, h relaxes towards
+w_int + w_p + hold_shift/G2 over tau_hold (1 ms), which gives the output stage's drift through
+the pulse. IOC, out of the pin, is G2 h with a soft limit at each side's full scale,
+i / (1 + (i/i_max)^4)^(1/4), sourced from VDD and sunk to VSS. With one sample a cycle this is
+the loop of the plan,
+
+    r(k+1) = r(k) + m - Ki (r(1) + ... + r(k)) - Kp r(k)
+
+with Ki = G2 (Gm/C_int) t_s (0.8 mA 100 us / 110 nA) / Cdl and Kp = (C_int/C_p) Ki.
+
+The leak and the drift act only in a transient. At the operating point they would have to be
+balanced by the state's 1000 s hold conductance, which would throw the state volts away from its
+preset, so the leak is scaled by min(t / 1 us, 1).
+
+Fit of the track
+~~~~~~~~~~~~~~~~
+
+A run of the ``model`` bench with a cathodic factor (the twin rows' ``cath``) fits the IPCC as
+above and then the track from three more transistor runs at the same corner: the ``track``
+bench, writing V_int, VP and VREF beside its own tables, and the ``ioc_fs`` bench on each side
+with the pin at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - from
+   * - C_int/C_p, G2
+     - the changes of V_int and VP - V_int over the window, and of IOC against VP over the
+       cycle, at +20 and -20 mV
+   * - Gm/C_int, x_null
+     - scaled and shifted until the model's own run of the ``track`` bench reads the
+       transistors' gain and null, then a second model run checks both
+   * - x_sat
+     - 2 n kT/q with n = 1.3 at the corner's temperature, not fitted
+   * - leak_c, leak_l
+     - V_int's slope from 50 us after SMP falls to the gap's end, at +20 and -20 mV
+   * - hold_shift
+     - the ``track`` bench's hold, over its 211 us of sleep
+   * - i_max each side
+     - the ``ioc_fs`` runs, V_int and VP preset 2 V from VREF
+   * - idd_track
+     - the supply current before the first pulse with OCEN high, less the IPCC's awake current
+
+The leak was added after the first transistor check. Without it the model settled at the track
+bench's null, -0.5 mV at tt, while the transistors went on drifting to -2.3 mV, the level of the
+60-cycle record. The transistors' V_int, held 434 mV below VREF through a 9.8 ms gap, rose by
+7 mV a gap (a probe run of the check's deck at tt), and that is 1.8 mV of residue through the
+integral term. The track bench holds V_int for only 0.7 ms after its sample, under a tenth of that time. With the leak fitted,
+the model settles at -2.37 mV at tt, and the transistor check reads within 1.5 mV at every
+corner (``signoff sim signoff/padbalancer.toml model --corner CORNER --at cath=1.2,0.8``, run on
+2026-12-21 before commit edbe8f5 with this model).
 
 The R1 fault
 ------------

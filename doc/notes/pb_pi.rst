@@ -306,3 +306,89 @@ It is now W=2.
 The follower's input devices were first W=4 L=8 for a low offset. Through a 9.5 ms sleep their
 93 fF of gate on VP moved VP by +11.7 mV as their bias collapsed, back again at the wake. At W=1
 L=2 the shift is 0.7 mV, and the follower's larger offset costs nothing measurable.
+
+Layout
+------
+
+The cell is drawn flat by ``layout/pb_pi.py`` into ``build/gds/pb_pi.gds`` (``make layout``),
+with the device primitives it shares with pb_core in ``layout/devices.py``. It measures
+102.1 um by 129.9 um, 13,263 um2, and more than half of that is the stack. The picture is
+``doc/pb_pi_layout.png``.
+
+The four C_int units sit at the bottom in two rows on one met3 plate tied to VSS, with their
+met4 top plates meshed. C_p sits to their right on its own met3 plate, which is VINT and also
+receives C_int's top plates through a column of via3 left of C_p's capm. The transistors are
+placed above the VSS rail in bands. From the bottom these are the bias block, the two nfet mirror
+stacks, the small nfets (cascodes, follower and switches), the small pfets, the input pair, and
+the pfet bias and mirror stacks under the VDD rail. The n-well takes everything from the small
+pfets up, with n-taps under the pair, between the two top blocks and along the top. Nets that
+pass between bands run on met3 tracks in a channel along the left edge. VINT leaves the switch
+rows on met3 and VP on met4, both straight down the right side onto C_p. IN, VREF and IB have
+their pins on the left edge, the six switch controls on the right edge, and VINT and VP on their
+risers.
+
+Matching is drawn only where the circuit needs it:
+
+* XM1 and XM2 are each two W=8 L=16 units in a common centroid, D A B D in the upper row over
+  D B A D in the lower one (A is XM1, B is XM2, D a dummy tied to its neighbouring drain). The
+  rows mirror each other, so both VREF contacts face the gap between them and share one met1
+  plate there, while IN is contacted on the outer sides. A1 and A2 each get one long and one
+  short drain line to the channel, and the extraction gives both 64.7 fF.
+* Every copy of IB (XMBA/XMBB, XMBPA/XMBPB, XMCNA/XMCNB, XBTA/XBTB) is drawn in one block of four
+  rows under the same four L=20 gates, and the three copies of PB share two L=20 gates in the
+  same way.
+* Each mirror stack shares its gates with its diode stack in the next row: XN1 with XN1O, XN2
+  with XN2O and XP3 with XP3O. The cascodes XN1K and XN2K share one gate with XMCN1, and XP3K
+  shares one with XMCP2.
+
+The nfet and pfet switch rows are drawn with their strips in line, so that D, O, VP and VINT each
+cross the well edge on a single met1 strip. XRSV sits above the pfet row on a continuation of
+its RST5B gate. LVS merges the two W=8 units of each input device into W=16, so the schematic
+keeps XM1 and XM2 as they were. The only schematic edit is the removal of the five wire-estimate
+capacitors (CWO, CWD, CWT, CWVP and CWVINT). LVS refuses ideal elements, and the extraction now
+supplies that wiring.
+
+Sign-off (``signoff run signoff/pb_pi.toml``, 2026-12-21, 14 s) ends SIGNOFF PASS with DRC clean
+in KLayout's and Magic's decks, LVS matched, and the row below met on the extracted netlist. It
+also runs one planted fault, ``tests/faults/pi_reset_source_open.patch``, which leaves XRSV's
+source unconnected. LVS catches it.
+
+The row ``pi_window_gain`` (bench ``benches/pi_gain.sp``) runs two copies of the cell side by
+side. Both stacks start at VREF, each copy has its own 50 nA bias source, IN is VREF + 20 mV on
+one and VREF - 20 mV on the other, PR5 is high from 5 to 25 us and the window runs from 30 to
+310 us. The figure is the difference of the two changes of VP over the window, divided by 40 mV.
+The charge Gm*r*t_s enters VP and sees C_p and C_int in series, so the design value is
+Gm*t_s*(1/C_int + 1/C_p). With Gm = 138.5 nS from the Transconductor section, t_s = 280 us,
+C_int = 9.28 pF and C_p = 1.54 pF (the tt MIM model, which takes 25 nm off a unit's width and
+length),
+this gives 29.3 V/V. The limits are 20.5 to 38.1 V/V, 30 % either side of that.
+
+=========  =======================  ===================================  =================
+corner     schematic, gain          extracted layout, dVP at +20 mV      extracted layout,
+                                    and -20 mV                           gain
+=========  =======================  ===================================  =================
+tt         28.79 V/V                +545.7 mV, -546.6 mV                 27.31 V/V
+ss_cold    26.87 V/V                +510.1 mV, -514.8 mV                 25.62 V/V
+ff_hot     30.21 V/V                +581.6 mV, -556.9 mV                 28.46 V/V
+=========  =======================  ===================================  =================
+
+The schematic column comes from ``signoff sim signoff/pb_pi.toml pi_gain --corner CORNER
+--schematic`` and the layout columns from the sign-off run above, both on 2026-12-21. The
+extracted layout reads 5 % below the schematic at tt. Most of that is 68 fF from VP to VINT that
+Magic counts as met4 over met3 (0.084 fF/um2) across C_p's whole top plate, in addition to the
+MIM device itself, which adds 4.4 % to C_p. The C_int units get the same treatment, which
+accounts for most of the 0.43 pF the extraction puts from VINT to VSS. Because capm lies between
+the two metals at the top plate's potential, this coupling is probably overstated, but the row
+keeps it. The real wiring is small: about 14 fF from VP to other nets, 9.5 fF on O and 10.5 fF on
+D. The extraction's total, ``pb_pi.wiring_fF``, is 1219 fF, and most of it is this MIM overlap.
+
+Three traps were met on the way. Tap pieces drawn 0.4 um apart leave their implants 0.15 um
+apart, which fails nsdm.1 and psdm.1, so the implant is drawn across each gap. A via stack whose
+met3 pad stands alone at 0.4 by 0.4 um fails the met3 minimum area of 0.24 um2, so VP's stack is
+0.5 by 0.6 um. LVS refused the schematic while it still held the CW capacitors.
+
+Not run on the layout alone: mismatch samples, rc extraction and antenna rules. The top-level
+benches of ``signoff/padbalancer.toml`` simulate pb_pi's extraction since pb_pi has its layout
+key there. The track bench's gain at tt then fell from 1.01 to 0.96 nA/mV, as the C_p overlap
+above predicts (``signoff sim signoff/padbalancer.toml track --corner tt --samples 0``, run on
+2026-12-21 on the tree of this change).
