@@ -21,6 +21,13 @@ are averaged, so the loop's lag cancels. At tt the result agrees with the DC swe
 (47.69 and 42.91 mV against 47.67 and 42.90 mV, `signoff sim` of both forms of the bench on
 the schematic), and a run takes about 7 s.
 
+With the twin track instanced a window run took about 24 s, and the 200 runs of the window rows
+were the largest single share of the sign-off. The sweep's time step is now capped at 5 us
+instead of 2 us, which is 0.5 mV of ramp a step. At tt, with the extracted core, the edges moved
+by 0.01 mV (47.657 and 42.913 mV against 47.666 and 42.926 mV) and the run took 39 s instead of
+58 s on a loaded machine (``signoff sim`` of both forms of the bench from a scratch
+configuration, 2026-12-21, on commit edbe8f5).
+
 Idle currents rang with trapezoidal integration
 -----------------------------------------------
 
