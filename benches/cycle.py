@@ -1,26 +1,24 @@
 #!/usr/bin/env python3
-"""One stimulation cycle of the whole padbalancer circuit, outside sign-off."""
+"""One stimulation cycle of padbalancer, or a twin-track stretch, on the drawn blocks as extracted."""
 
 import argparse
+import datetime
+import glob
 import os
+import re
 import shutil
 import subprocess
 import sys
-import tempfile
+import tomllib
 
 import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-CORNERS = {
-    "tt": {"lib": "tt", "vdd": 5.0, "vddl": 1.8, "temp": 27},
-    "ss_cold": {"lib": "ss", "vdd": 4.5, "vddl": 1.62, "temp": 0},
-    "ff_hot": {"lib": "ff", "vdd": 5.5, "vddl": 1.98, "temp": 70},
-}
-
-# leaf cells first, then the levels that instantiate them
-CELLS = ["pb_ls", "pb_ls_static", "pb_bias", "pb_ota", "pb_rel", "pb_core", "pb_smp", "pb_pi", "pb_ioc",
-         "pb_vref", "padbalancer"]
+CONFIG = "signoff/padbalancer.toml"
+TWIN_CONFIG = "benches/cycle.toml"
+OUT = "build/cycle"
+TWIN_OUT = "build/cycle/twin"
+SHARED = ("library", "cell", "spice")
 
 
 def fail(message):
@@ -28,33 +26,75 @@ def fail(message):
     sys.exit(1)
 
 
-def model_library():
+def check_tools():
+    for tool in ("signoff", "ngspice"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} is not on PATH")
     pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        fail("PDK_ROOT is not set; it must point at the folder that holds sky130A")
-    library = os.path.join(pdk_root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not os.path.isfile(library):
-        fail(f"no sky130A model library at {library}")
-    return library
+    if not pdk_root or not os.path.isdir(os.path.join(pdk_root, "sky130A")):
+        fail("PDK_ROOT must point at the folder that holds sky130A")
 
 
-def deck(corner, vdl0):
-    """The gap testbench with the corner's header and every cell included."""
-    settings = CORNERS[corner]
-    lines = [
-        f"* cycle at {corner}",
-        f".lib {model_library()} {settings['lib']}",
-        f".temp {settings['temp']}",
-        f".param vdd={settings['vdd']} vddl={settings['vddl']} vdl0={vdl0}",
-    ]
-    lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in CELLS]
-    with open(os.path.join(ROOT, "benches", "gap.sp")) as handle:
-        body = handle.read().splitlines()[1:]
-    lines += [line for line in body if not line.lower().startswith(".include")]
-    return "\n".join(lines) + "\n"
+def load(path):
+    with open(os.path.join(ROOT, path), "rb") as handle:
+        return tomllib.load(handle)
 
 
-def plot(folder, path, corner, vdl0):
+def drawn_blocks(config):
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
+def simulate(config, bench, out, corner, parameters):
+    """Run one bench at one point through signoff and return the run's folder."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
+    for name, value in parameters.items():
+        command += ["--at", f"{name}={value}"]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT)
+    if result.returncode != 0:
+        fail(f"signoff sim {bench} exited with {result.returncode}")
+
+    tables = glob.glob(os.path.join(ROOT, out, "spec", bench, "*", f"{bench}.dat"))
+    if len(tables) != 1:
+        fail(f"expected one {bench}.dat under {out}/spec/{bench}, found {len(tables)}")
+    return os.path.dirname(tables[0])
+
+
+def check_extracted(folder, blocks):
+    """Stop unless every drawn block went into the run's netlist as extracted."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        fail(f"{path}: no such netlist")
+    with open(path) as handle:
+        extracted = set(re.findall(r"^\* (\w+), extracted", handle.read(), re.M))
+    missing = [block for block in blocks if block not in extracted]
+    if missing:
+        fail(f"{', '.join(missing)} not extracted in {path}")
+
+
+def head_commit():
+    """The checked-out commit, read from .git without calling git."""
+    folder = os.path.join(ROOT, ".git")
+    try:
+        with open(os.path.join(folder, "HEAD")) as handle:
+            head = handle.read().strip()
+        if not head.startswith("ref: "):
+            return head[:7]
+        ref = head[5:]
+        if os.path.isfile(os.path.join(folder, ref)):
+            with open(os.path.join(folder, ref)) as handle:
+                return handle.read().strip()[:7]
+        with open(os.path.join(folder, "packed-refs")) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) == 2 and fields[1] == ref:
+                    return fields[0][:7]
+    except OSError:
+        pass
+    return "unknown"
+
+
+def plot(folder, path, corner, vdl0, blocks):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -62,51 +102,89 @@ def plot(folder, path, corner, vdl0):
     table = measure.read_table(os.path.join(folder, "gap.dat"),
                                ["time", "residue", "v(e)", "v(xdut.vo)"])
     t_ms = table["time"] * 1e3
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    netlists = f"{', '.join(blocks)} extracted" if blocks else "schematics only"
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True)
     top.plot(t_ms, table["residue"] * 1e3, color="tab:blue")
     for level in (-100, 100):
         top.axhline(level, color="grey", linestyle="--", linewidth=0.8)
     top.set_ylabel("residue (mV)")
-    top.set_title(f"padbalancer, one cycle from {vdl0 * 1e3:+.0f} mV at {corner} (schematic)")
+    top.set_title(f"padbalancer, one cycle from {vdl0 * 1e3:+.0f} mV at {corner} ({netlists})")
     bottom.plot(t_ms, table["v(e)"], label="E", color="tab:green")
     bottom.plot(t_ms, table["v(xdut.vo)"], label="VO", color="tab:red")
     bottom.set_ylabel("voltage (V)")
     bottom.set_xlabel("time (ms)")
     bottom.legend(loc="upper right")
-    figure.tight_layout()
-    figure.savefig(path, dpi=80, metadata={"Description": "generated by make cycle (benches/cycle.py)"})
+
+    made = datetime.datetime.now(datetime.timezone.utc)
+    command = " ".join(["benches/cycle.py", *sys.argv[1:]])
+    figure.text(0.01, 0.005, f"{command}, {made:%Y-%m-%d %H:%M} UTC, HEAD {head_commit()}",
+                fontsize=7, color="grey", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=80, metadata={"Description": f"generated by benches/cycle.py ({command})"})
     plt.close(figure)
+
+
+def gap(corner, vdl0, plot_path):
+    blocks = drawn_blocks(load(CONFIG))
+    folder = simulate(CONFIG, "gap", OUT, corner, {"ocen": 0, "vdl0": vdl0})
+    check_extracted(folder, blocks)
+    try:
+        figures = measure.gap(folder)
+    except measure.MeasureError as error:
+        fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    if plot_path:
+        # Write beside the target first, so that a failed plot leaves the old one in place.
+        partial = os.path.join(folder, "plot.png")
+        plot(folder, partial, corner, vdl0, blocks)
+        shutil.move(partial, plot_path)
+        print(f"plot written to {plot_path}")
+
+
+def twin(corner, cycles, cath):
+    if cycles < 1:
+        fail("--twin takes a number of cycles, at least 1")
+    own, signed = load(TWIN_CONFIG), load(CONFIG)
+    for key in SHARED:
+        if own.get(key) != signed.get(key):
+            table = f"[[{key}]]" if key == "cell" else f"[{key}]"
+            fail(f"{table} of {TWIN_CONFIG} differs from that of {CONFIG}; copy it over")
+
+    folder = simulate(TWIN_CONFIG, "twin", TWIN_OUT, corner, {"cath": cath, "cycles": cycles})
+    check_extracted(folder, drawn_blocks(signed))
+    try:
+        rows = measure.twin_gaps(os.path.join(folder, "twin.dat"))
+    except measure.MeasureError as error:
+        fail(str(error))
+    if len(rows) != cycles:
+        fail(f"expected {cycles} gaps in {folder}/twin.dat, found {len(rows)}")
+
+    print(f"twin track at {corner}, cathodic phase {cath:g} times the anodic, from reset")
+    print(f"{'gap':>4} {'end (ms)':>9} {'residue (mV)':>13} {'IOC (nA)':>9}")
+    for number, row in enumerate(rows, start=1):
+        print(f"{number:4d} {row['end'] * 1e3:9.3f} {row['residue'] * 1e3:13.2f} {row['ioc'] * 1e9:9.2f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdl0", type=float, default=0.2, help="double-layer start voltage (V)")
     parser.add_argument("--plot", help="PNG to write")
+    parser.add_argument("--twin", type=int, metavar="CYCLES",
+                        help="run this many twin-track cycles with OCEN high in place of the gap")
+    parser.add_argument("--cath", type=float, default=1.2,
+                        help="cathodic phase against the anodic, for --twin")
     arguments = parser.parse_args()
+    if arguments.twin is not None and arguments.plot:
+        parser.error("--plot draws the gap, which --twin does not run")
 
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-    text = deck(arguments.corner, arguments.vdl0)
-    with tempfile.TemporaryDirectory(prefix="padbalancer-cycle-") as folder:
-        with open(os.path.join(folder, "cycle.sp"), "w") as handle:
-            handle.write(text)
-        result = subprocess.run(["ngspice", "-b", "cycle.sp"], cwd=folder,
-                                capture_output=True, text=True)
-        if result.returncode != 0 or not os.path.isfile(os.path.join(folder, "gap.dat")):
-            sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-            fail("ngspice failed")
-        try:
-            figures = measure.gap(folder)
-        except measure.MeasureError as error:
-            fail(str(error))
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        if arguments.plot:
-            partial = os.path.join(folder, "plot.png")
-            plot(folder, partial, arguments.corner, arguments.vdl0)
-            shutil.move(partial, arguments.plot)
-            print(f"plot written to {arguments.plot}")
+    check_tools()
+    if arguments.twin is None:
+        gap(arguments.corner, arguments.vdl0, arguments.plot)
+    else:
+        twin(arguments.corner, arguments.twin, arguments.cath)
 
 
 if __name__ == "__main__":

@@ -27,11 +27,19 @@ from model import fit  # noqa: E402
 from results_table import limit  # noqa: E402
 
 CONFIG = "signoff/padbalancer.toml"
-CORE_CONFIG = "signoff/pb_core.toml"
+# the drawn blocks' own configurations
+BLOCK_CONFIGS = {"pb_core": "signoff/pb_core.toml", "pb_pi": "signoff/pb_pi.toml"}
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # blocks not drawn yet, with their instance count in the macro
 BLOCKS = {"pb_ls": 3, "pb_ls_static": 1, "pb_bias": 1, "pb_vref": 1, "pb_ota": 1, "pb_rel": 1,
-          "pb_smp": 1, "pb_pi": 1, "pb_ioc": 1}
+          "pb_smp": 1, "pb_ioc": 1}
+# the twin track's rows, by name
+TRACK_ROWS = ("oc_gain", "oc_gain_typical", "oc_null", "ioc_fs", "ioc_hold", "q_smp",
+              "q_smp_fall", "idd_active_twin", "idd_sleep_twin", "leak_twin", "settle_twin",
+              "twin_end", "twin_ipcc_q", "twin_err", "pi_window_gain")
+# the twin bench's cathodic factors, and the transistor record beside the model
+FACTORS = ("1.2", "0.8")
+TWIN_RECORD = os.path.join(ROOT, "doc", "records", "twin.csv")
 # layout of an undrawn block: the devices' own area times this, for spacing, wells and wiring
 AREA_FACTOR = 3.0
 PLOT_SIZE = (5.0, 3.0)
@@ -66,12 +74,17 @@ def typical(entries):
     return nominal[0] if nominal else None
 
 
+def drawn_cells():
+    return [cell["name"] for cell in load_toml(CONFIG).get("cell", []) if cell.get("layout")]
+
+
 def source_of(row):
+    macro = f"extracted {', '.join(drawn_cells())}, other blocks schematic"
     if row["figure"].startswith("model."):
-        return "model"
-    if row.get("cell") == "pb_core" or row["figure"].startswith("core_stb."):
-        return "extracted layout"
-    return "extracted core, other blocks schematic"
+        return f"model against {macro}" if row["figure"].endswith("err_mv") else "model"
+    if row.get("cell"):
+        return f"extracted {row['cell']} alone"
+    return macro
 
 
 def characteristics(rows, values, verdicts):
@@ -241,6 +254,159 @@ def si(text):
     return float(text[:-1]) * scale[text[-1]]
 
 
+# twin track
+
+def printed(path):
+    """Every "name = number" line a command printed."""
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def twin_fits(folder):
+    """The track's fitted figures at each corner, from the model bench's run at the first factor."""
+    fits = {}
+    for corner in CORNERS:
+        fits[corner] = printed(os.path.join(folder, "spec", "model", f"{corner}_cath_{FACTORS[0]}",
+                                            "command.log"))
+    return fits
+
+
+def pole_radius(ki, kp):
+    """Largest pole magnitude of z^2 - (2 - Ki - Kp) z + (1 - Kp)."""
+    return float(max(abs(np.roots([1.0, -(2.0 - ki - kp), 1.0 - kp]))))
+
+
+def read_twin_cycles(path):
+    with open(path) as handle:
+        records = list(csv.DictReader(handle))
+    return ([float(r["residue_mv"]) for r in records], [float(r["ioc_na"]) for r in records])
+
+
+def read_twin_record():
+    """The transistor record of make twin at tt, by factor: residue and IOC per gap."""
+    record = {}
+    with open(TWIN_RECORD) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    for entry in csv.DictReader(lines):
+        factor = f"{float(entry['factor']):g}"
+        residue, ioc = record.setdefault(factor, ([], []))
+        residue.append(float(entry["residue_transistor_mv"]))
+        ioc.append(float(entry["ioc_transistor_na"]))
+    return record
+
+
+def plot_twin(folder):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.4), sharex=True)
+    colours = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+    for corner in CORNERS:
+        for factor in FACTORS:
+            residue, ioc = read_twin_cycles(os.path.join(
+                folder, "spec", "model", f"{corner}_cath_{factor}", "twin_cycles.csv"))
+            gaps = np.arange(1, len(residue) + 1)
+            style = "-" if factor == FACTORS[0] else "--"
+            label = f"{corner}, model" if factor == FACTORS[0] else None
+            top.plot(gaps, residue, style, color=colours[corner], linewidth=0.9, label=label)
+            bottom.plot(gaps, ioc, style, color=colours[corner], linewidth=0.9)
+    for factor, (residue, ioc) in read_twin_record().items():
+        gaps = np.arange(1, len(residue) + 1)
+        label = "tt, transistors" if factor == f"{float(FACTORS[0]):g}" else None
+        top.plot(gaps, residue, ".", color="black", markersize=2.5, label=label)
+        bottom.plot(gaps, ioc, ".", color="black", markersize=2.5)
+    top.set_ylim(-25, 25)
+    top.set_ylabel("residue at gap end (mV)")
+    top.legend(fontsize=7, loc="upper right")
+    bottom.set_ylabel("IOC (nA)")
+    bottom.set_xlabel("gap")
+    return save(figure, "datasheet_twin.png")
+
+
+def twin_section(fits, plot, rows, values, verdicts):
+    lines = [
+        "Twin track",
+        "----------",
+        "",
+        "The IPCC removes each pulse's consequence, not its cause. With OCEN high the twin track",
+        "samples the residue at E for the first 300 us of each gap (SMP, from the moment the",
+        "drivers are released), integrates it, and returns a current IOC that the stimulator adds",
+        "to its cathodic DAC's bias, so a steady imbalance between the phases is corrected until",
+        "the gaps end near zero residue and the IPCC idles. A positive residue means the cathodic",
+        "phase was too weak, and IOC then flows out of the pin. The stimulator in the benches",
+        "scales its cathodic amplitude by 1 + IOC/110 nA.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - mode",
+        "     - pins",
+        "     - behaviour",
+        "   * - IPCC alone",
+        "     - OCEN low",
+        "     - the track unpowered, IOC zero; every other row of this datasheet holds",
+        "   * - twin track",
+        "     - OCEN high, SMP high for the gap's first 300 us",
+        "     - sample, integral and held proportional terms, IOC held through the pulse",
+        "   * - reset",
+        "     - RST high (OCEN high)",
+        "     - the integral and proportional terms return to zero correction",
+        "",
+        "Per cycle k, with r the residue sampled and m the stimulator's own imbalance in volts a",
+        "pulse on the double layer, the loop is",
+        "",
+        "::",
+        "",
+        "    r(k+1) = r(k) + m - Ki (r(1) + ... + r(k)) - Kp r(k)",
+        "",
+        "with Ki = G2 (Gm/C_int) t_s (0.8 mA 100 us / 110 nA) / Cdl and Kp = (C_int/C_p) Ki, both",
+        "on 2.2 uF. The behavioural model is fitted at each corner from the transistor benches of",
+        "the track's rows (``model`` bench), and gives:",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - corner",
+        "     - Ki",
+        "     - Kp",
+        "     - largest pole",
+        "     - G2 (nS)",
+        "     - C_int/C_p",
+        "     - null (mV)",
+        "     - t_s (us)",
+    ]
+    for corner, fitted in fits.items():
+        lines += [f"   * - {corner}", f"     - {fitted['ki']:.4f}", f"     - {fitted['kp']:.3f}",
+                  f"     - {pole_radius(fitted['ki'], fitted['kp']):.3f}",
+                  f"     - {fitted['g2_ns']:.1f}", f"     - {fitted['cp_ratio']:.2f}",
+                  f"     - {fitted['x_null_mv']:+.2f}", f"     - {fitted['sample_us']:.0f}"]
+    lines += [
+        "",
+        "The null is the residue at which IOC does not move over a cycle of the track bench. The",
+        "gain's spread over the corners is open (row oc_gain): every bias current of the track goes",
+        "as 1/R, so Ki and Kp go as 1/(R^2 C).",
+        "",
+        "From the integrator's reset, with the cathodic phase 20 % strong (solid) and 20 % weak",
+        "(dashed), on the model at the three corners, and the transistor record of ``make twin``",
+        "at tt (dots, ``doc/records/twin.rst``):",
+        "",
+        f".. image:: {plot}",
+        "",
+        "The track's rows, with their source:",
+        "",
+    ]
+    lines += characteristics([row for row in rows if row["name"] in TRACK_ROWS], values, verdicts)
+    lines += [
+        "",
+        "A thousand cycles with the cathodic factor stepping at random between 0.7 and 1.3, on",
+        "electrodes of 1.1, 2.2 and 4.4 uF, are recorded in ``doc/records/twinrun.rst``.",
+        "",
+    ]
+    return lines
+
+
 def run_name(folder):
     """When the run ended, and the commit of the checkout that holds it (build/signoff/NAME)."""
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(folder, "report.json")),
@@ -260,24 +426,30 @@ def main():
     folder = os.path.join(args.signoff, "padbalancer")
     with open(os.path.join(folder, "report.json")) as handle:
         report = json.load(handle)
-    with open(os.path.join(args.signoff, "pb_core", "report.json")) as handle:
-        core_report = json.load(handle)
     values = read_values(folder)
-    core_values = read_values(os.path.join(args.signoff, "pb_core"))
-    values.update(core_values)
     verdicts = verdicts_of(report)
-    verdicts.update(verdicts_of(core_report))
-    rows = rows_of(CONFIG) + [dict(row, cell="pb_core") for row in rows_of(CORE_CONFIG)
-                              if row["name"] not in {r["name"] for r in rows_of(CONFIG)}]
+    rows = rows_of(CONFIG)
+    block_reports = {}
+    for cell, config in BLOCK_CONFIGS.items():
+        with open(os.path.join(args.signoff, cell, "report.json")) as handle:
+            block_reports[cell] = json.load(handle)
+        values.update(read_values(os.path.join(args.signoff, cell)))
+        verdicts.update(verdicts_of(block_reports[cell]))
+        rows += [dict(row, cell=cell) for row in rows_of(config)
+                 if row["name"] not in {r["name"] for r in rows_of(CONFIG)}]
     stamp, commit = run_name(folder)
     commit = args.commit or commit
 
-    plots = [plot_window(folder), plot_cycle(folder), plot_wake(folder), plot_longrun(folder)]
+    plots = [plot_window(folder), plot_cycle(folder), plot_wake(folder), plot_longrun(folder),
+             plot_twin(folder)]
     by_start, by_electrode = application_runs(folder)
+    fits = twin_fits(folder)
 
-    core_area = core_report["figures"]["pb_core.area_um2"]
+    drawn = {cell: block_reports[cell]["figures"][f"{cell}.area_um2"] for cell in BLOCK_CONFIGS}
     estimates = {cell: count * block_area(cell) for cell, count in BLOCKS.items()}
-    total = core_area + sum(estimates.values())
+    total = sum(drawn.values()) + sum(estimates.values())
+    verdict_line = ", ".join(f"{cell} verdict {block_reports[cell]['verdict']}"
+                             for cell in BLOCK_CONFIGS)
 
     text = []
     add = text.extend
@@ -287,8 +459,8 @@ def main():
         "",
         f".. This file is written by doc/datasheet.py from the sign-off run of "
         f"{stamp:%Y-%m-%d %H:%M} UTC",
-        f"   on commit {commit} (padbalancer verdict {report['verdict']}, "
-        f"pb_core verdict {core_report['verdict']}). Do not edit it by hand.",
+        f"   on commit {commit} (padbalancer verdict {report['verdict']}, {verdict_line}).",
+        "   Do not edit it by hand.",
         "",
         "padbalancer is an inter-pulse charge control (IPCC) macro for an implantable neural",
         "stimulator in SKY130. After every biphasic pulse it pulls the voltage left on the",
@@ -306,9 +478,9 @@ def main():
         "ss_cold.",
         "",
         "Every figure below comes from the sign-off run named above. The source column says",
-        "whether it was simulated on the Verilog-A model, on the extracted layout of the core",
-        "(the amplifier and the drivers) with the other blocks as schematics, or on the extracted",
-        "core alone.",
+        "whether it was simulated on the Verilog-A model, on the whole macro with the drawn blocks",
+        f"extracted ({', '.join(drawn_cells())}) and the others as schematics, or on one drawn",
+        "block alone.",
         "",
         "Block diagram",
         "-------------",
@@ -399,16 +571,16 @@ def main():
         "   * - block",
         "     - area (um2)",
         "     - how",
-        "   * - pb_core",
-        f"     - {core_area:,.0f}",
-        "     - drawn, LVS area of ``build/gds/pb_core.gds``",
     ])
+    for cell, area in drawn.items():
+        add([f"   * - {cell}", f"     - {area:,.0f}", f"     - drawn, LVS area of ``build/gds/{cell}.gds``"])
     for cell, area in estimates.items():
         copies = f", {BLOCKS[cell]} instances" if BLOCKS[cell] > 1 else ""
         add([f"   * - {cell}", f"     - {area:,.0f}",
              f"     - estimate: devices' area times {AREA_FACTOR:g}{copies}"])
     add(["   * - macro", f"     - {total:,.0f}", "     - sum, an estimate until every block is drawn",
-         "", ".. image:: pb_core_layout.png", "   :alt: pb_core layout", ""])
+         "", ".. image:: pb_core_layout.png", "   :alt: pb_core layout", "",
+         ".. image:: pb_pi_layout.png", "   :alt: pb_pi layout", ""])
     add([
         "Curves",
         "------",
@@ -436,6 +608,9 @@ def main():
         "",
         f".. image:: {plots[3]}",
         "",
+    ])
+    add(twin_section(fits, plots[4], rows, values, verdicts))
+    add([
         "Application notes",
         "-----------------",
         "",

@@ -179,9 +179,15 @@ own loop.
 
 ![pb_core layout](doc/pb_core_layout.png)
 
-`make cycle` runs the whole circuit through one stimulation cycle from +200 mV at tt and plots the
-residue, E and VO into `doc/cycle_tt.png`. It simulates the schematic of every block, the core
-included.
+`make cycle` runs the whole circuit through one stimulation cycle from +200 mV at tt, with OCEN
+low, and plots the residue, E and VO into `doc/cycle_tt.png`. It draws the blocks first and runs
+the gap bench with `signoff sim signoff/padbalancer.toml gap`, so every drawn block is simulated as
+extracted from its layout, as in the sign-off, and the other blocks as schematics. The plot's title
+names the extracted blocks, and its footer gives the command, the date and the commit checked out.
+`make cycle TWIN=5` then runs five cycles of the twin track from reset at tt, with OCEN high and
+the cathodic phase 20 % strong, on the same netlists, and prints the residue and IOC at the end of
+each gap. That stretch needs a configuration holding the twin bench, `benches/cycle.toml`, whose
+blocks, layouts and simulator options must equal those of the sign-off configuration.
 
 ![one cycle at tt](doc/cycle_tt.png)
 
@@ -195,7 +201,7 @@ make test      # unit tests, then signoff run on every configuration in signoff/
 ```
 
 Both install the Python packages in `requirements.txt` (numpy, matplotlib, pytest, gdstk) with
-pip, and `make test` draws the core before it signs off.
+pip and draw the layouts before they simulate.
 They need these tools, which no package registry serves:
 
 - ngspice 45 on PATH,
@@ -205,9 +211,10 @@ They need these tools, which no package registry serves:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
   list.
 
-`make cycle` stops with a message when PDK_ROOT, the PDK or ngspice is missing, and writes the plot
-only after a complete run. `make tables` rebuilds the gm/ID tables (about 30 s), `make
-crossings` runs each block's shortest bench at the four crossings of the ranges and writes
+`make cycle` stops with a message when PDK_ROOT, the PDK, ngspice or signoff is missing, and writes
+the plot only after a complete run in which every drawn block was extracted. The gap takes about a
+minute, and three twin cycles about as long. `make tables` rebuilds the gm/ID tables (about 30 s),
+`make crossings` runs each block's shortest bench at the four crossings of the ranges and writes
 `doc/crossings.rst` (a few minutes), and `make layout-plot` redraws the layout picture.
 
 The runs too long for CI are make targets that write their records into `doc/records/`, with the
