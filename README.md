@@ -36,14 +36,15 @@ balance the pulses (`make twin` on commit 503036a, `doc/records/twin.rst`).
                              │                              └───────── VO joined to VOF ───────────┘
                              │      ┌─ twin track, powered with OCEN ─────────────────────────────┐
                              └─IB──►│ [pb_smp] window SMP5·PASS, T-switch E→Gm                    │
-                                    │ [pb_pi]  Gm into C_int (VINT) and the held C_p (VP)          ├──► IOC
+                                    │ [pb_pi]  Gm into C_int (VINT) and the held C_p (VP), drawn   ├──► IOC
                                     │ [pb_ioc] IOC = G2·(VP − VREF), gates held through the pulse  │
                                     └─────────────────────────────────────────────────────────────┘
 ```
 
 Every block is one hand-written SPICE file in `cells/`, sized from the gm/ID tables in `sizing/`.
-The amplifier and the class-B stage (`pb_core`) are drawn by `layout/pb_core.py`, and every
-sign-off bench simulates that core as extracted from its layout.
+The amplifier and the class-B stage (`pb_core`) and the track's integrator (`pb_pi`) are drawn,
+by `layout/pb_core.py` and `layout/pb_pi.py`, and every sign-off bench simulates both as extracted
+from their layouts.
 
 | pin | function | range |
 |---|---|---|
@@ -70,7 +71,7 @@ stimulator scales its cathodic amplitude by 1 + IOC/110 nA, so 40 nA corrects 36
 | `pb_rel` | release timer: counts once VREF sits on the divider's MID, then ENG opens the clamp and PASS releases the drivers about 25 us after EN at tt, break before make |
 | `pb_core` | amplifier of gain 31 with its T-network and wake clamp, class-B drivers on E, drawn |
 | `pb_smp` | the track's window (SMP and PASS and OCEN) and the sample switch from E |
-| `pb_pi` | the track's transconductor, steered into the integrating capacitor and the held proportional capacitor inside the window only |
+| `pb_pi` | the track's transconductor, steered into the integrating capacitor and the held proportional capacitor inside the window only, drawn |
 | `pb_ioc` | degenerated output transconductor, 40 nS, whose output gates are held on capacitors while the macro sleeps |
 
 The track's loop per cycle is r(k+1) = r(k) + m − Ki·(r(1) + … + r(k)) − Kp·r(k), with Ki = 0.05 and
@@ -179,6 +180,15 @@ own loop.
 
 ![pb_core layout](doc/pb_core_layout.png)
 
+The track's integrator, `pb_pi`, is drawn the same way by `layout/pb_pi.py` (13,263 um2, 102 by
+130 um, from `signoff run signoff/pb_pi.toml`). Gm's input pair is a common centroid of two units
+a side (DABD over DBAD) with dummies, the mirror stacks share their gates with their diodes, and
+C_int (four units) and C_p sit below the transistors as MIM squares. Both scripts take their
+devices from `layout/devices.py`. `signoff run signoff/pb_pi.toml` checks DRC in both decks, LVS
+and the window's gain of pb_pi alone at the three corners (row `pi_window_gain`).
+
+![pb_pi layout](doc/pb_pi_layout.png)
+
 `make cycle` runs the whole circuit through one stimulation cycle from +200 mV at tt, with OCEN
 low, and plots the residue, E and VO into `doc/cycle_tt.png`. It draws the blocks first and runs
 the gap bench with `signoff sim signoff/padbalancer.toml gap`, so every drawn block is simulated as
@@ -236,10 +246,10 @@ While designing, one bench at one corner runs with
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, `padbalancer.spice` on top (the track in `pb_smp`, `pb_pi`, `pb_ioc`) |
-| `layout/` | `pb_core.py`, the core's layout script, and `plot.py` for its picture |
-| `benches/` | ngspice testbenches, `measure.py` (their figures), the model's bench `model_bench.py`, `cycle.py` |
+| `layout/` | `pb_core.py` and `pb_pi.py`, the drawn blocks' scripts, `devices.py`, the device primitives both use, and `plot.py` for their pictures |
+| `benches/` | ngspice testbenches, `measure.py` (their figures), the model's bench `model_bench.py`, `cycle.py` and its `cycle.toml` |
 | `sizing/` | gm/ID sweeps, the Python that builds the tables, the tables and plots |
-| `signoff/` | the two sign-off configurations, the locked limits copy, `pending` |
+| `signoff/` | the three sign-off configurations (the macro, pb_core and pb_pi), the locked limits copy, `pending` |
 | `tests/` | pytest, with the inputs it uses in `tests/cases/` and the planted faults in `tests/faults/` |
 | `model/` | the Verilog-A model and its fit |
 | `records/` | the scripts of the records too long for CI |
