@@ -226,3 +226,14 @@ units elsewhere, with the same total length. They carry DC only, so their distri
 capacitance does not matter here, and G2, full scale and the hold read as before within 1.5 %
 on the track bench at tt (``signoff sim signoff/padbalancer.toml track``).
 
+
+IOC while the macro wakes
+-------------------------
+
+IOC is held only while EN is low. When EN rises, the hold switches close onto a bias that is
+still starting, VREF rings, and PR5 resets VP to V_int. In the transistor run of the twin record
+at tt (``make twin``, cathodic phase 1.2 times the anodic, gap 30, on 2026-12-21 from commit
+4cb280f) IOC held -18.2 nA through the pulse, spiked to -47 nA for a few nanoseconds as the
+switches closed, rose to about -5 nA 45 us after EN, and was back near -18 nA by 200 us. The
+stimulator reads IOC only during its cathodic phase, when EN is low, so no row holds this, and
+the behavioural model does not show it.
