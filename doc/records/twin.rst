@@ -1,8 +1,8 @@
 Twin track over 60 cycles
 =========================
 
-Written by ``records/twin.py`` (``make twin``), started 2026-12-21 09:47 UTC on
-commit 4cb280f with uncommitted changes and finished 10:00 UTC. It ran:
+Written by ``records/twin.py`` (``make twin``), started 2026-12-21 10:05 UTC on
+commit 2645ac8 and finished 10:16 UTC. It ran:
 
 * ``signoff sim signoff/padbalancer.toml model --corner tt --at cath=1.2 -j 1 --out build/records/twin_fit``
 * ``signoff sim records/twin.toml twin --corner tt --at cath=1.2,0.8 -j 2 --out build/records/twin``

@@ -2,7 +2,7 @@ Twin track over 1,000 cycles of random steps
 ============================================
 
 Written by ``records/twinrun.py`` (``make twinrun``, run as ``python3 records/twinrun.py --cycles 1000``), started
-2026-12-21 09:34 UTC on commit 4cb280f with uncommitted changes and finished 09:45 UTC.
+2026-12-21 10:05 UTC on commit 2645ac8 and finished 10:14 UTC.
 
 At each corner the behavioural model is first fitted by the sign-off's ``model`` bench
 in twin-track mode (``signoff sim signoff/padbalancer.toml model --corner CORNER --at
