@@ -19,8 +19,9 @@ the stimulator adds to its cathodic DAC's bias, until the pulses balance and the
 near zero, where the IPCC idles. The proportional part of the correction is held on a capacitor
 through the rest of the gap and, with the output stage's gates, through the pulse. With the
 cathodic phase 20 % off in either direction the track brings the end-of-gap residue within 2.5 mV
-of zero in about 20 cycles on transistors at tt, with IOC at -18.4 and +27.5 nA, the currents that
-balance the pulses (`make twin` on commit 503036a, `doc/records/twin.rst`).
+of zero in about 20 cycles on transistors at tt, with IOC at -18.4 and +27.6 nA, the currents that
+balance the pulses. The behavioural model, fitted from the transistors, follows that record within
+1.9 mV at every cycle (`make twin` on commit 2645ac8, `doc/records/twin.rst`).
 
 ```
  VDDL ─┐
@@ -164,8 +165,12 @@ the 10 mV the design aims at, which no row holds (pb_core design notes). The cro
 the four crossings as well.
 
 The records too long for CI are in `doc/records/`: the window over 300 mismatch samples at each
-corner (`window_mc.rst`, made on an earlier core), the model's 100,000-cycle and monophasic runs
-(`longrun.rst`), and the twin track over 60 cycles on transistors (`twin.rst`).
+corner (`window_mc.rst`), the model's 100,000-cycle and monophasic runs (`longrun.rst`), the twin
+track over 60 cycles on transistors with the model beside them (`twin.rst`), and the model's twin
+track over 1000 cycles of random steps of the cathodic phase between 0.7 and 1.3 on 1.1, 2.2 and
+4.4 uF at each corner (`twinrun.rst`). At ss_cold the track runs out of range on the step to 0.717,
+which needs 43 nA against a full scale of about 48 nA, and the integrator then winds up, so the
+next step takes about 30 cycles with the residue held near -45 mV by the IPCC.
 
 ## Layout
 
@@ -231,9 +236,11 @@ The runs too long for CI are make targets that write their records into `doc/rec
 command and the date, failures included: `make mc` runs the window bench on 300 fixed-seed
 mismatch samples at each corner (about two hours on 8 cores), `make longrun` fits the model
 at each corner and runs it for 100,000 cycles and for a monophasic train (about half an hour),
-and `make twin` runs the whole macro on transistors at tt in twin-track mode for 60 cycles from
-reset with the cathodic phase 20 % strong and 20 % weak, two runs side by side (about half an
-hour).
+`make twin` runs the whole macro on transistors at tt in twin-track mode for 60 cycles from
+reset with the cathodic phase 20 % strong and 20 % weak, two runs side by side, and the model
+fitted at tt on the same bench (about 12 minutes), and `make twinrun` fits the model at each corner
+and runs its twin track for 1000 cycles of random cathodic steps on three electrodes (about 10
+minutes). The model's fit starts six ngspice runs at once.
 `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make signoff`, and
 `make model` compiles `model/padbalancer.va` into `build/model/padbalancer.osdi` for use in
 other benches (`pre_osdi` in ngspice, then an `N` instance of model `padbalancer`).
