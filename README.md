@@ -170,7 +170,7 @@ track over 60 cycles on transistors with the model beside them (`twin.rst`), and
 track over 1000 cycles of random steps of the cathodic phase between 0.7 and 1.3 on 1.1, 2.2 and
 4.4 uF at each corner (`twinrun.rst`). At ss_cold the track runs out of range on the step to 0.717,
 which needs 43 nA against a full scale of about 48 nA, and the integrator then winds up, so the
-next step takes about 30 cycles with the residue held near -45 mV by the IPCC.
+residue after the next step still sits near -45 mV, held by the IPCC, 30 cycles later.
 
 ## Layout
 
