@@ -7,6 +7,7 @@ import datetime
 import os
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -20,6 +21,15 @@ ROWS = {"edge_hi": "window_hi_mc", "edge_lo": "window_lo_mc"}
 LIMITS = (25.0, 65.0)
 # 300-run Monte Carlo of the IPCC-22V's window, dissertation section 6.2
 DISSERTATION_SIGMA_MV = 4.7
+
+
+def netlists():
+    """Which blocks the configuration simulates as extracted from their layouts."""
+    with open(os.path.join(ROOT, CONFIG), "rb") as handle:
+        drawn = [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "every block as its schematic"
+    return f"{', '.join(drawn)} extracted, every other block as its schematic"
 
 
 def run(samples, cores):
@@ -54,13 +64,13 @@ def write(samples, command, result, values, nominal, started, finished, commit):
         f"Written by ``records/window_mc.py`` (``make mc``) from ``{command}``, started",
         f"{started:%Y-%m-%d %H:%M} UTC on commit {commit} and finished {finished:%H:%M} UTC.",
         "Each sample is the",
-        "sign-off's ``window`` bench (the extracted core, every other block as its schematic) with",
+        f"sign-off's ``window`` bench ({netlists()}) with",
         "the kit's mismatch at that corner's fixed seed. The edges are magnitudes in mV.",
         "",
     ]
     if result[0] is None:
-        lines += ["This record was written again from the same run's values with ``--reuse``, to "
-                  "name the commit it ran on.", ""]
+        lines += ["This record was written again from the same run's values with ``--reuse``, "
+                  "without simulating again.", ""]
     lines += [
         ".. list-table::",
         "   :header-rows: 1",

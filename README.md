@@ -234,7 +234,7 @@ minute, and three twin cycles about as long. `make tables` rebuilds the gm/ID ta
 
 The runs too long for CI are make targets that write their records into `doc/records/`, with the
 command and the date, failures included: `make mc` runs the window bench on 300 fixed-seed
-mismatch samples at each corner (about two hours on 8 cores), `make longrun` fits the model
+mismatch samples at each corner (about 70 minutes on 4 cores), `make longrun` fits the model
 at each corner and runs it for 100,000 cycles and for a monophasic train (about half an hour),
 `make twin` runs the whole macro on transistors at tt in twin-track mode for 60 cycles from
 reset with the cathodic phase 20 % strong and 20 % weak, two runs side by side, and the model
