@@ -1,8 +1,9 @@
 padbalancer datasheet
 =====================
 
-.. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 08:12 UTC
-   on commit 503036a (padbalancer verdict OPEN, pb_core verdict PASS). Do not edit it by hand.
+.. This file is written by doc/datasheet.py from the sign-off run of 2026-12-21 10:54 UTC
+   on commit 0698eed (padbalancer verdict OPEN, pb_core verdict PASS, pb_pi verdict PASS).
+   Do not edit it by hand.
 
 padbalancer is an inter-pulse charge control (IPCC) macro for an implantable neural
 stimulator in SKY130. After every biphasic pulse it pulls the voltage left on the
@@ -13,9 +14,9 @@ follower conducts only when the residue exceeds its threshold over the gain plus
 the drivers' own thresholds set the window's edges (+47.7 and -42.9 mV at tt) and the current falls away as the residue shrinks. The macro sleeps while EN is low (during the pulse) and wakes 23 to 32 us after EN rises at the three corners, and in at most 40 us over ten mismatch samples at ss_cold.
 
 Every figure below comes from the sign-off run named above. The source column says
-whether it was simulated on the Verilog-A model, on the extracted layout of the core
-(the amplifier and the drivers) with the other blocks as schematics, or on the extracted
-core alone.
+whether it was simulated on the Verilog-A model, on the whole macro with the drawn blocks
+extracted (pb_core, pb_pi) and the others as schematics, or on one drawn
+block alone.
 
 Block diagram
 -------------
@@ -108,140 +109,140 @@ with its reason.
      - 68.74
      - -100 to 100 mV
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - settle
      - 4.783
      - 5.154
      - 5.238
      - at most 8 ms
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - settle_6ms (stretch)
      - 4.783
      - 5.154
      - 5.238
      - at most 6 ms
      - met
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - window_hi
-     - 45.24
-     - 47.67
-     - 49.16
+     - 45.22
+     - 47.66
+     - 49.14
      - 25 to 65 mV
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - window_lo
-     - 41.73
-     - 42.93
-     - 43.43
+     - 41.71
+     - 42.91
+     - 43.41
      - 25 to 65 mV
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - window_hi_mc (120 samples)
-     - 40.62
+     - 40.6
      -
-     - 53.55
+     - 53.53
      - 25 to 65 mV
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - window_lo_mc (120 samples)
-     - 37.36
+     - 37.35
      -
-     - 48.15
+     - 48.14
      - 25 to 65 mV
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - leak
      - 0.03605
      -
      - 0.03605
      - -2 to 2 nA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - idd_active
      - 6.205
      - 6.205
      - 6.205
      - at most 8 uA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - idd_sleep
-     - 1.209
-     - 2.124
-     - 5.075
+     - 1.293
+     - 2.219
+     - 5.183
      - at most 100 nA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - wake
-     - 22.6
-     - 28.48
-     - 32.44
+     - 22.62
+     - 28.5
+     - 32.46
      - at most 50 us
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - charge_on
-     - 0.001399
-     - 0.001505
-     - 0.001505
+     - 0.001422
+     - 0.001524
+     - 0.001524
      - -1 to 1 nC
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - charge_off
-     - 0.0006247
-     - 0.0008025
-     - 0.0009226
+     - 0.0006267
+     - 0.000805
+     - 0.0009247
      - -1 to 1 nC
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - charge_on_0p2 (stretch)
-     - 0.001399
-     - 0.001505
-     - 0.001505
+     - 0.001422
+     - 0.001524
+     - 0.001524
      - -0.2 to 0.2 nC
      - met
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - charge_off_0p2 (stretch)
-     - 0.0006247
-     - 0.0008025
-     - 0.0009226
+     - 0.0006267
+     - 0.000805
+     - 0.0009247
      - -0.2 to 0.2 nC
      - met
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - buf_pm
-     - 56.91
-     - 57.58
-     - 59.37
+     - 56.36
+     - 57.1
+     - 58.95
      - at least 45 deg
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - amp_pm
      - 75.94
      - 76.95
      - 77.83
      - at least 45 deg
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - loop_pm
      - 70.98
      - 71.36
-     - 72.3
+     - 72.29
      - at least 45 deg
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - startup
-     - 2.434
-     - 2.827
+     - 2.437
+     - 2.828
      - 3.146
      - at most 20 us
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - model_err
-     - 0.01425
-     - 0.07197
+     - 0.01424
+     - 0.07198
      - 0.1169
      - -5 to 5 mV
      - pass
-     - model
+     - model against extracted pb_core, pb_pi, other blocks schematic
    * - longrun
      - 66.62
      - 68.4
@@ -250,180 +251,208 @@ with its reason.
      - pass
      - model
    * - vddl_loss
-     - 1.169
-     - 1.856
-     - 3.941
+     - 1.252
+     - 1.951
+     - 4.048
      - at most 100 nA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - vdd_ramp
-     - 1.124
-     - 1.8
-     - 3.899
+     - 1.333
+     - 2.035
+     - 4.143
      - at most 100 nA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - vdd_on
-     - -0.3927
-     - -0.001184
+     - -0.3926
+     - -0.001162
      - 0.7648
      - -1 to 1 nC
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - vdd_on_ff_4v5
      - 1.005
      -
      - 1.005
      - -1 to 1 nC
      - open
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - vdd_dip
-     - 0.0504
-     - 0.08784
-     - 0.08784
+     - 0.04466
+     - 0.08099
+     - 0.08099
      - -1 to 1 nC
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - release_bbm
      - 305.1
      - 416.7
      - 501.8
      - at least 100 ns
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - wake_mc_ff_4v5 (10 samples)
-     - 16.19
+     - 16.2
      -
      - 23.59
      - at most 50 us
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - charge_on_mc_ff_4v5 (10 samples)
-     - 0.0007919
+     - 0.0008261
      -
-     - 0.001161
+     - 0.001189
      - -1 to 1 nC
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - settle_en_toggle
      - 5
      - 5.378
      - 5.47
      - at most 8 ms
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - window_hi_mc_5v5 (40 samples)
-     - 47.33
+     - 47.31
      -
-     - 56.37
+     - 56.35
      - 25 to 65 mV
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - window_lo_mc_4v5 (40 samples)
-     - 34.36
+     - 34.34
      -
-     - 43.39
+     - 43.38
      - 25 to 65 mV
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - wake_mc (10 samples)
-     - 31.61
+     - 31.62
      -
-     - 40.41
+     - 40.46
      - at most 50 us
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - leak_mc (40 samples)
      - -0.8521
      -
      - 0.8224
      - -2 to 2 nA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - oc_gain
-     - 0.7006
-     - 1.013
-     - 1.595
+     - 0.663
+     - 0.9572
+     - 1.502
      - 0.742 to 1.378 nA/mV
      - open
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - oc_gain_typical
-     - 1.013
-     - 1.013
-     - 1.013
+     - 0.9572
+     - 0.9572
+     - 0.9572
      - 0.742 to 1.378 nA/mV
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - oc_null (120 samples)
-     - -6.604
+     - -6.885
      -
-     - 4.796
+     - 4.696
      - -10 to 10 mV
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - ioc_fs
      - 46.46
      - 60.43
-     - 85.6
+     - 85.79
      - at least 40 nA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - ioc_hold
-     - 0.05611
-     - 0.08899
-     - 0.1793
+     - 0.0538
+     - 0.08527
+     - 0.1723
      - -1 to 1 nA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - q_smp
-     - 7.092e-07
-     - 8.378e-07
-     - 9.565e-07
+     - 9.439e-07
+     - 1.088e-06
+     - 1.241e-06
      - -0.2 to 0.2 nC
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - q_smp_fall
-     - 3.966e-07
-     - 5.889e-07
-     - 7.752e-07
+     - 4.226e-07
+     - 6.107e-07
+     - 8.015e-07
      - -0.2 to 0.2 nC
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - idd_active_twin
      - 6.668
      - 6.668
      - 6.668
      - at most 8 uA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - idd_sleep_twin
-     - 2.75
-     - 4.084
-     - 10.28
+     - 3.016
+     - 4.353
+     - 10.55
      - at most 100 nA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - leak_twin
      - 0.03055
      - 0.03326
      - 0.03597
      - -2 to 2 nA
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
    * - settle_twin
      - 4.783
      - 5.154
      - 5.238
      - at most 8 ms
      - pass
-     - extracted core, other blocks schematic
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - twin_end
+     - -2.548
+     - -2.357
+     - -0.1482
+     - -20 to 20 mV
+     - pass
+     - model
+   * - twin_ipcc_q
+     - 0.0002991
+     - 0.0003257
+     - 0.0003532
+     - at most 1.6 nC
+     - pass
+     - model
+   * - twin_err
+     - -1.448
+     - -1.285
+     - -0.1819
+     - -5 to 5 mV
+     - pass
+     - model against extracted pb_core, pb_pi, other blocks schematic
    * - core_pm
      - 69.85
      - 74.04
      - 77.7
      - at least 45 deg
      - pass
-     - extracted layout
+     - extracted pb_core alone
+   * - pi_window_gain
+     - 25.62
+     - 27.31
+     - 28.46
+     - 20.5 to 38.1 V/V
+     - pass
+     - extracted pb_pi alone
 
 The window over 300 fixed-seed mismatch samples at each corner (``make mc``) is recorded in ``doc/records/window_mc.rst``.
 
@@ -439,6 +468,9 @@ Area
    * - pb_core
      - 45,247
      - drawn, LVS area of ``build/gds/pb_core.gds``
+   * - pb_pi
+     - 13,263
+     - drawn, LVS area of ``build/gds/pb_pi.gds``
    * - pb_ls
      - 856
      - estimate: devices' area times 3, 3 instances
@@ -460,18 +492,18 @@ Area
    * - pb_smp
      - 77
      - estimate: devices' area times 3
-   * - pb_pi
-     - 20,030
-     - estimate: devices' area times 3
    * - pb_ioc
      - 81,628
      - estimate: devices' area times 3
    * - macro
-     - 172,956
+     - 166,188
      - sum, an estimate until every block is drawn
 
 .. image:: pb_core_layout.png
    :alt: pb_core layout
+
+.. image:: pb_pi_layout.png
+   :alt: pb_pi layout
 
 Curves
 ------
@@ -498,6 +530,212 @@ The model's 1000-cycle run at tt (``model`` bench): from +200 mV, the cathodic p
 ``doc/records/longrun.rst``.
 
 .. image:: datasheet_longrun.png
+
+Twin track
+----------
+
+The IPCC removes each pulse's consequence, not its cause. With OCEN high the twin track
+samples the residue at E for the first 300 us of each gap (SMP, from the moment the
+drivers are released), integrates it, and returns a current IOC that the stimulator adds
+to its cathodic DAC's bias, so a steady imbalance between the phases is corrected until
+the gaps end near zero residue and the IPCC idles. A positive residue means the cathodic
+phase was too weak, and IOC then flows out of the pin. The stimulator in the benches
+scales its cathodic amplitude by 1 + IOC/110 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - pins
+     - behaviour
+   * - IPCC alone
+     - OCEN low
+     - the track unpowered, IOC zero; every other row of this datasheet holds
+   * - twin track
+     - OCEN high, SMP high for the gap's first 300 us
+     - sample, integral and held proportional terms, IOC held through the pulse
+   * - reset
+     - RST high (OCEN high)
+     - the integral and proportional terms return to zero correction
+
+Per cycle k, with r the residue sampled and m the stimulator's own imbalance in volts a
+pulse on the double layer, the loop is
+
+::
+
+    r(k+1) = r(k) + m - Ki (r(1) + ... + r(k)) - Kp r(k)
+
+with Ki = G2 (Gm/C_int) t_s (0.8 mA 100 us / 110 nA) / Cdl and Kp = (C_int/C_p) Ki, both
+on 2.2 uF. The behavioural model is fitted at each corner from the transistor benches of
+the track's rows (``model`` bench), and gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Ki
+     - Kp
+     - largest pole
+     - G2 (nS)
+     - C_int/C_p
+     - null (mV)
+     - t_s (us)
+   * - tt
+     - 0.0464
+     - 0.281
+     - 0.848
+     - 42.2
+     - 6.05
+     - -0.49
+     - 272
+   * - ss_cold
+     - 0.0320
+     - 0.194
+     - 0.898
+     - 38.3
+     - 6.06
+     - -0.55
+     - 268
+   * - ff_hot
+     - 0.0738
+     - 0.446
+     - 0.744
+     - 47.9
+     - 6.05
+     - -0.73
+     - 277
+
+The null is the residue at which IOC does not move over a cycle of the track bench. The
+gain's spread over the corners is open (row oc_gain): every bias current of the track goes
+as 1/R, so Ki and Kp go as 1/(R^2 C).
+
+From the integrator's reset, with the cathodic phase 20 % strong (solid) and 20 % weak
+(dashed), on the model at the three corners, and the transistor record of ``make twin``
+at tt (dots, ``doc/records/twin.rst``):
+
+.. image:: datasheet_twin.png
+
+The track's rows, with their source:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 18 12 15
+
+   * - row
+     - min
+     - typ (tt)
+     - max
+     - limit
+     - verdict
+     - source
+   * - oc_gain
+     - 0.663
+     - 0.9572
+     - 1.502
+     - 0.742 to 1.378 nA/mV
+     - open
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - oc_gain_typical
+     - 0.9572
+     - 0.9572
+     - 0.9572
+     - 0.742 to 1.378 nA/mV
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - oc_null (120 samples)
+     - -6.885
+     -
+     - 4.696
+     - -10 to 10 mV
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - ioc_fs
+     - 46.46
+     - 60.43
+     - 85.79
+     - at least 40 nA
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - ioc_hold
+     - 0.0538
+     - 0.08527
+     - 0.1723
+     - -1 to 1 nA
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - q_smp
+     - 9.439e-07
+     - 1.088e-06
+     - 1.241e-06
+     - -0.2 to 0.2 nC
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - q_smp_fall
+     - 4.226e-07
+     - 6.107e-07
+     - 8.015e-07
+     - -0.2 to 0.2 nC
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - idd_active_twin
+     - 6.668
+     - 6.668
+     - 6.668
+     - at most 8 uA
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - idd_sleep_twin
+     - 3.016
+     - 4.353
+     - 10.55
+     - at most 100 nA
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - leak_twin
+     - 0.03055
+     - 0.03326
+     - 0.03597
+     - -2 to 2 nA
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - settle_twin
+     - 4.783
+     - 5.154
+     - 5.238
+     - at most 8 ms
+     - pass
+     - extracted pb_core, pb_pi, other blocks schematic
+   * - twin_end
+     - -2.548
+     - -2.357
+     - -0.1482
+     - -20 to 20 mV
+     - pass
+     - model
+   * - twin_ipcc_q
+     - 0.0002991
+     - 0.0003257
+     - 0.0003532
+     - at most 1.6 nC
+     - pass
+     - model
+   * - twin_err
+     - -1.448
+     - -1.285
+     - -0.1819
+     - -5 to 5 mV
+     - pass
+     - model against extracted pb_core, pb_pi, other blocks schematic
+   * - pi_window_gain
+     - 25.62
+     - 27.31
+     - 28.46
+     - 20.5 to 38.1 V/V
+     - pass
+     - extracted pb_pi alone
+
+A thousand cycles with the cathodic factor stepping at random between 0.7 and 1.3, on
+electrodes of 1.1, 2.2 and 4.4 uF, are recorded in ``doc/records/twinrun.rst``.
 
 Application notes
 -----------------
@@ -582,5 +820,5 @@ VDDL missing
 
 The level shifter's outputs default to sleep when VDDL is absent, so the macro parks its
 drivers and draws only leakage whatever EN does. The ``vddl_loss`` bench collapses VDDL and
-EN while the macro is awake and reads 1.17 to 3.94 nA from VDD afterwards at 70 C (transistors).
+EN while the macro is awake and reads 1.25 to 4.05 nA from VDD afterwards at 70 C (transistors).
 

@@ -206,6 +206,49 @@ the model settles at -2.37 mV at tt, and the transistor check reads within 1.5 m
 corner (``signoff sim signoff/padbalancer.toml model --corner CORNER --at cath=1.2,0.8``, run on
 2026-12-21 before commit edbe8f5 with this model).
 
+The sign-off run of 2026-12-21 10:54 UTC on commit 0698eed (``.ci/run`` in a clean clone, pb_core
+and pb_pi extracted) gave these figures from the ``model`` bench's twin runs. The gain and the null
+are the track bench's, on the transistors and on the calibrated model. The end residue is the
+worst of gaps 81 to 100 from reset, and the check is transistors minus model over gaps 96 to 98.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Ki
+     - Kp
+     - gain, transistors / model (nA/mV)
+     - null, transistors / model (mV)
+     - end residue, cathodic 1.2 / 0.8 (mV)
+     - check, 1.2 / 0.8 (mV)
+   * - tt
+     - 0.0464
+     - 0.281
+     - 0.957 / 0.957
+     - -0.47 / -0.47
+     - -2.36 / -0.15
+     - -1.28 / -0.19
+   * - ss_cold
+     - 0.0320
+     - 0.194
+     - 0.663 / 0.663
+     - -0.52 / -0.52
+     - -2.46 / -0.41
+     - -1.00 / -0.75
+   * - ff_hot
+     - 0.0738
+     - 0.446
+     - 1.502 / 1.502
+     - -0.70 / -0.70
+     - -2.55 / -0.24
+     - -1.45 / -0.18
+
+Each twin run took 75 to 107 s of transistor runs (six side by side) and 34 to 43 s for the
+model's 100 cycles, its calibration and the three-cycle check. The transistors' IOC also moves for
+about 200 us after each wake and drifts by about 1 nA over a gap as VP leaks (pb_ioc design
+notes). Neither is in the model, because the stimulator reads IOC only while EN is low, and the
+transistor check above bounds what they cost.
+
 The R1 fault
 ------------
 

@@ -254,6 +254,10 @@ With those unexplained it was not taken into the design. A remedy has to make on
 transconductances free of R, for example a pair whose overdrive is set by I_B through a local
 resistor, or an output stage whose G2 does not rest on a resistor. Neither has been built.
 
+With pb_pi drawn and extracted the design reads 0.96, 0.66 and 1.50 nA/mV at tt, ss_cold and
+ff_hot, a spread of 2.27 (sign-off run of 2026-12-21 10:54 UTC on commit 0698eed). The layout's
+extra C_p costs the same 5 % at every corner, as the Layout section explains.
+
 Testbenches
 -----------
 

@@ -81,88 +81,99 @@ Its derivation from the sizes and the poles at 1.1, 2.2 and 4.4 uF are in `doc/n
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-21 08:12 UTC on commit 503036a, made by
-`.ci/run` in a clean clone with an empty HOME (27 min 4 s in all). `signoff run
-signoff/padbalancer.toml` ended SIGNOFF OPEN in 1592 s and `signoff run signoff/pb_core.toml`
-SIGNOFF PASS in 10 s, and the table is written from their `report.json` by
-`doc/results_table.py`. The datasheet, `doc/datasheet.rst`, comes from the same run. Corners are
+The figures below come from the sign-off run of 2026-12-21 10:54 UTC on commit 0698eed, made by
+`.ci/run` in a clean clone with an empty HOME (28 min 9 s in all, on 8 cores with nothing else
+running). `signoff run signoff/padbalancer.toml` ended SIGNOFF OPEN in 1648 s, and
+`signoff run signoff/pb_core.toml` and `signoff run signoff/pb_pi.toml` ended SIGNOFF PASS in 10 s
+and 12 s, 27 min 50 s of sign-off in all. The table is written from their `report.json` by
+`doc/results_table.py`, and the datasheet, `doc/datasheet.rst`, comes from the same run. Corners are
 tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, high R and C) and ff_hot (5.5 V, 70 C, low R and C). Each
 result is the worst value over the row's corners and samples, with the range. Every transistor
-bench simulates the core as extracted from its layout (capacitance only) and the other blocks
-from their schematics with junction areas and estimated wire loads. `model_err` and `longrun` are
-judged on the Verilog-A model, fitted at each corner from the extracted core by the `model` bench.
-The rows after `longrun` are the project's own, the track's among them, and the three stretch
-rows come after them. Every existing row is judged with OCEN low, and the rows ending in `_twin`
-are the same figures with OCEN high and SMP pulsing.
+bench simulates the core and the track's integrator as extracted from their layouts (capacitance
+only) and the other blocks from their schematics with junction areas and estimated wire loads.
+`model_err`, `longrun` and the twin rows `twin_end`, `twin_ipcc_q` and `twin_err` are judged on
+the Verilog-A model, fitted at each corner from the transistors by the `model` bench, and
+`model_err` and `twin_err` compare it with the transistors. The rows after `longrun` are the project's own,
+the track's among them, and the three stretch rows come after them. Every existing row is judged
+with OCEN low, and the rows ending in `_twin` are the same figures with OCEN high and SMP pulsing.
 
 | row | limit | result over the corners | verdict | source |
 |---|---|---|---|---|
-| residue_tt | -100 to 100 mV | 68.7373 mV (at least -100, at most 100) at tt vdl0=0.2; 2 values from -63.991 to 68.737 | pass | extracted pb_core |
-| settle | at most 8 ms | 5.23808 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.7831 to 5.2381 | pass | extracted pb_core |
-| window_hi | 25 to 65 mV | 49.16 mV (at least 25, at most 65) at ss_cold; 3 values from 45.241 to 49.16 | pass | extracted pb_core |
-| window_lo | 25 to 65 mV | 41.7252 mV (at least 25, at most 65) at ff_hot; 3 values from 41.725 to 43.432 | pass | extracted pb_core |
-| window_hi_mc | 25 to 65 mV | 53.545 mV (at least 25, at most 65) at ss_cold sample 18; 120 values from 40.616 to 53.545 | pass | extracted pb_core |
-| window_lo_mc | 25 to 65 mV | 37.3617 mV (at least 25, at most 65) at ff_hot sample 18; 120 values from 37.362 to 48.153 | pass | extracted pb_core |
-| leak | -2 to 2 nA | 0.0360515 nA (at least -2, at most 2) at ff_hot | pass | extracted pb_core |
-| idd_active | at most 8 uA | 6.2051 uA (at most 8) at tt | pass | extracted pb_core |
-| idd_sleep | at most 100 nA | 5.07451 nA (at most 100) at ff_hot temp=70; 3 values from 1.2093 to 5.0745 | pass | extracted pb_core |
-| wake | at most 50 us | 32.4364 us (at most 50) at ss_cold; 3 values from 22.604 to 32.436 | pass | extracted pb_core |
-| charge_on | -1 to 1 nC | 0.0015048 nC (at least -1, at most 1) at tt; 3 values from 0.0013994 to 0.0015048 | pass | extracted pb_core |
-| charge_off | -1 to 1 nC | 0.000922574 nC (at least -1, at most 1) at ss_cold; 3 values from 0.0006247 to 0.00092257 | pass | extracted pb_core |
-| buf_pm | at least 45 deg | 56.9138 deg (at least 45) at ff_hot; 3 values from 56.914 to 59.371 | pass | extracted pb_core |
-| amp_pm | at least 45 deg | 75.942 deg (at least 45) at ff_hot; 3 values from 75.942 to 77.826 | pass | extracted pb_core |
-| loop_pm | at least 45 deg | 70.9766 deg (at least 45) at ff_hot; 3 values from 70.977 to 72.296 | pass | extracted pb_core |
-| startup | at most 20 us | 3.14566 us (at most 20) at ss_cold; 3 values from 2.4345 to 3.1457 | pass | extracted pb_core |
-| model_err | -5 to 5 mV | 0.116885 mV (at least -5, at most 5) at ff_hot; 3 values from 0.014254 to 0.11689 | pass | model |
-| longrun | at most 100 mV | 69.48 mV (at most 100) at ss_cold; 3 values from 66.625 to 69.48 | pass | model |
-| vddl_loss | at most 100 nA | 3.94057 nA (at most 100) at ff_hot temp=70; 3 values from 1.1688 to 3.9406 | pass | extracted pb_core |
-| vdd_ramp | at most 100 nA | 3.89876 nA (at most 100) at ff_hot temp=70; 3 values from 1.1241 to 3.8988 | pass | extracted pb_core |
-| vdd_on | -1 to 1 nC | 0.764774 nC (at least -1, at most 1) at ff_hot ramp=0.001; 9 values from -0.3927 to 0.76477 | pass | extracted pb_core |
-| vdd_on_ff_4v5 | -1 to 1 nC | 1.00507 nC (at least -1, at most 1) at ff_hot ramp=0.001 vdd=4.5 | open (pending) | extracted pb_core |
-| vdd_dip | -1 to 1 nC | 0.0878448 nC (at least -1, at most 1) at tt dip=1; 3 values from 0.0504 to 0.087845 | pass | extracted pb_core |
-| release_bbm | at least 100 ns | 305.118 ns (at least 100) at ff_hot; 3 values from 305.12 to 501.75 | pass | extracted pb_core |
-| wake_mc_ff_4v5 | at most 50 us | 23.5868 us (at most 50) at ff_hot vdd=4.5 sample 3; 10 values from 16.195 to 23.587 | pass | extracted pb_core |
-| charge_on_mc_ff_4v5 | -1 to 1 nC | 0.00116128 nC (at least -1, at most 1) at ff_hot vdd=4.5 sample 1; 10 values from 0.00079193 to 0.0011613 | pass | extracted pb_core |
-| settle_en_toggle | at most 8 ms | 5.46998 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.9996 to 5.47 | pass | extracted pb_core |
-| window_hi_mc_5v5 | 25 to 65 mV | 56.3732 mV (at least 25, at most 65) at ss_cold vdd=5.5 sample 18; 40 values from 47.325 to 56.373 | pass | extracted pb_core |
-| window_lo_mc_4v5 | 25 to 65 mV | 34.3566 mV (at least 25, at most 65) at ff_hot vdd=4.5 sample 18; 40 values from 34.357 to 43.394 | pass | extracted pb_core |
-| wake_mc | at most 50 us | 40.4118 us (at most 50) at ss_cold sample 1; 10 values from 31.607 to 40.412 | pass | extracted pb_core |
-| leak_mc | -2 to 2 nA | -0.852073 nA (at least -2, at most 2) at ff_hot sample 5; 40 values from -0.85207 to 0.82238 | pass | extracted pb_core |
-| oc_gain | 0.742 to 1.378 nA/mV | 1.59527 nA/mV (at least 0.742, at most 1.378) at ff_hot; 3 values from 0.70065 to 1.5953, 2 outside | open (pending) | extracted pb_core |
-| oc_gain_typical | 0.742 to 1.378 nA/mV | 1.01346 nA/mV (at least 0.742, at most 1.378) at tt | pass | extracted pb_core |
-| oc_null | -10 to 10 mV | -6.60392 mV (at least -10, at most 10) at ff_hot sample 15; 120 values from -6.6039 to 4.7959 | pass | extracted pb_core |
-| ioc_fs | at least 40 nA | 46.4564 nA (at least 40) at ss_cold fs=1 vioc=1.5; 12 values from 46.456 to 85.602 | pass | extracted pb_core |
-| ioc_hold | -1 to 1 nA | 0.179322 nA (at least -1, at most 1) at ff_hot; 3 values from 0.05611 to 0.17932 | pass | extracted pb_core |
-| q_smp | -0.2 to 0.2 nC | 9.56454e-07 nC (at least -0.2, at most 0.2) at ff_hot; 3 values from 7.0924e-07 to 9.5645e-07 | pass | extracted pb_core |
-| q_smp_fall | -0.2 to 0.2 nC | 7.75202e-07 nC (at least -0.2, at most 0.2) at ff_hot; 3 values from 3.9659e-07 to 7.752e-07 | pass | extracted pb_core |
-| idd_active_twin | at most 8 uA | 6.66758 uA (at most 8) at tt ocen=1 | pass | extracted pb_core |
-| idd_sleep_twin | at most 100 nA | 10.2765 nA (at most 100) at ff_hot ocen=1 temp=70; 3 values from 2.7497 to 10.277 | pass | extracted pb_core |
-| leak_twin | -2 to 2 nA | 0.0359746 nA (at least -2, at most 2) at ff_hot ocen=1; 3 values from 0.030547 to 0.035975 | pass | extracted pb_core |
-| settle_twin | at most 8 ms | 5.23813 ms (at most 8) at ss_cold ocen=1 vdl0=0.2; 6 values from 4.7832 to 5.2381 | pass | extracted pb_core |
-| settle_6ms | at most 6 ms | 5.23808 ms (at most 6) at ss_cold vdl0=0.2; 6 values from 4.7831 to 5.2381 | pass (stretch) | extracted pb_core |
-| charge_on_0p2 | -0.2 to 0.2 nC | 0.0015048 nC (at least -0.2, at most 0.2) at tt; 3 values from 0.0013994 to 0.0015048 | pass (stretch) | extracted pb_core |
-| charge_off_0p2 | -0.2 to 0.2 nC | 0.000922574 nC (at least -0.2, at most 0.2) at ss_cold; 3 values from 0.0006247 to 0.00092257 | pass (stretch) | extracted pb_core |
+| residue_tt | -100 to 100 mV | 68.7374 mV (at least -100, at most 100) at tt vdl0=0.2; 2 values from -63.991 to 68.737 | pass | extracted pb_core, pb_pi |
+| settle | at most 8 ms | 5.2381 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.7831 to 5.2381 | pass | extracted pb_core, pb_pi |
+| window_hi | 25 to 65 mV | 49.1439 mV (at least 25, at most 65) at ss_cold; 3 values from 45.224 to 49.144 | pass | extracted pb_core, pb_pi |
+| window_lo | 25 to 65 mV | 41.708 mV (at least 25, at most 65) at ff_hot; 3 values from 41.708 to 43.411 | pass | extracted pb_core, pb_pi |
+| window_hi_mc | 25 to 65 mV | 53.5303 mV (at least 25, at most 65) at ss_cold sample 18; 120 values from 40.601 to 53.53 | pass | extracted pb_core, pb_pi |
+| window_lo_mc | 25 to 65 mV | 37.3515 mV (at least 25, at most 65) at ff_hot sample 18; 120 values from 37.352 to 48.141 | pass | extracted pb_core, pb_pi |
+| leak | -2 to 2 nA | 0.0360518 nA (at least -2, at most 2) at ff_hot | pass | extracted pb_core, pb_pi |
+| idd_active | at most 8 uA | 6.2052 uA (at most 8) at tt | pass | extracted pb_core, pb_pi |
+| idd_sleep | at most 100 nA | 5.18261 nA (at most 100) at ff_hot temp=70; 3 values from 1.2932 to 5.1826 | pass | extracted pb_core, pb_pi |
+| wake | at most 50 us | 32.4589 us (at most 50) at ss_cold; 3 values from 22.62 to 32.459 | pass | extracted pb_core, pb_pi |
+| charge_on | -1 to 1 nC | 0.00152425 nC (at least -1, at most 1) at tt; 3 values from 0.0014223 to 0.0015242 | pass | extracted pb_core, pb_pi |
+| charge_off | -1 to 1 nC | 0.000924684 nC (at least -1, at most 1) at ss_cold; 3 values from 0.00062668 to 0.00092468 | pass | extracted pb_core, pb_pi |
+| buf_pm | at least 45 deg | 56.3567 deg (at least 45) at ff_hot; 3 values from 56.357 to 58.953 | pass | extracted pb_core, pb_pi |
+| amp_pm | at least 45 deg | 75.9419 deg (at least 45) at ff_hot; 3 values from 75.942 to 77.826 | pass | extracted pb_core, pb_pi |
+| loop_pm | at least 45 deg | 70.9755 deg (at least 45) at ff_hot; 3 values from 70.975 to 72.295 | pass | extracted pb_core, pb_pi |
+| startup | at most 20 us | 3.14649 us (at most 20) at ss_cold; 3 values from 2.4368 to 3.1465 | pass | extracted pb_core, pb_pi |
+| model_err | -5 to 5 mV | 0.116879 mV (at least -5, at most 5) at ff_hot; 3 values from 0.014236 to 0.11688 | pass | model against extracted pb_core, pb_pi |
+| longrun | at most 100 mV | 69.4801 mV (at most 100) at ss_cold; 3 values from 66.625 to 69.48 | pass | model |
+| vddl_loss | at most 100 nA | 4.04815 nA (at most 100) at ff_hot temp=70; 3 values from 1.252 to 4.0481 | pass | extracted pb_core, pb_pi |
+| vdd_ramp | at most 100 nA | 4.14316 nA (at most 100) at ff_hot temp=70; 3 values from 1.3326 to 4.1432 | pass | extracted pb_core, pb_pi |
+| vdd_on | -1 to 1 nC | 0.764788 nC (at least -1, at most 1) at ff_hot ramp=0.001; 9 values from -0.39258 to 0.76479 | pass | extracted pb_core, pb_pi |
+| vdd_on_ff_4v5 | -1 to 1 nC | 1.00502 nC (at least -1, at most 1) at ff_hot ramp=0.001 vdd=4.5 | open (pending) | extracted pb_core, pb_pi |
+| vdd_dip | -1 to 1 nC | 0.0809894 nC (at least -1, at most 1) at tt dip=1; 3 values from 0.044656 to 0.080989 | pass | extracted pb_core, pb_pi |
+| release_bbm | at least 100 ns | 305.114 ns (at least 100) at ff_hot; 3 values from 305.11 to 501.76 | pass | extracted pb_core, pb_pi |
+| wake_mc_ff_4v5 | at most 50 us | 23.5893 us (at most 50) at ff_hot vdd=4.5 sample 3; 10 values from 16.201 to 23.589 | pass | extracted pb_core, pb_pi |
+| charge_on_mc_ff_4v5 | -1 to 1 nC | 0.00118893 nC (at least -1, at most 1) at ff_hot vdd=4.5 sample 1; 10 values from 0.00082613 to 0.0011889 | pass | extracted pb_core, pb_pi |
+| settle_en_toggle | at most 8 ms | 5.47 ms (at most 8) at ss_cold vdl0=0.2; 6 values from 4.9996 to 5.47 | pass | extracted pb_core, pb_pi |
+| window_hi_mc_5v5 | 25 to 65 mV | 56.355 mV (at least 25, at most 65) at ss_cold vdd=5.5 sample 18; 40 values from 47.31 to 56.355 | pass | extracted pb_core, pb_pi |
+| window_lo_mc_4v5 | 25 to 65 mV | 34.3423 mV (at least 25, at most 65) at ff_hot vdd=4.5 sample 18; 40 values from 34.342 to 43.382 | pass | extracted pb_core, pb_pi |
+| wake_mc | at most 50 us | 40.4558 us (at most 50) at ss_cold sample 1; 10 values from 31.623 to 40.456 | pass | extracted pb_core, pb_pi |
+| leak_mc | -2 to 2 nA | -0.852073 nA (at least -2, at most 2) at ff_hot sample 5; 40 values from -0.85207 to 0.82238 | pass | extracted pb_core, pb_pi |
+| oc_gain | 0.742 to 1.378 nA/mV | 1.50199 nA/mV (at least 0.742, at most 1.378) at ff_hot; 3 values from 0.66301 to 1.502, 2 outside | open (pending) | extracted pb_core, pb_pi |
+| oc_gain_typical | 0.742 to 1.378 nA/mV | 0.957241 nA/mV (at least 0.742, at most 1.378) at tt | pass | extracted pb_core, pb_pi |
+| oc_null | -10 to 10 mV | -6.88547 mV (at least -10, at most 10) at ff_hot sample 12; 120 values from -6.8855 to 4.6956 | pass | extracted pb_core, pb_pi |
+| ioc_fs | at least 40 nA | 46.4567 nA (at least 40) at ss_cold fs=1 vioc=1.5; 12 values from 46.457 to 85.793 | pass | extracted pb_core, pb_pi |
+| ioc_hold | -1 to 1 nA | 0.172261 nA (at least -1, at most 1) at ff_hot; 3 values from 0.053801 to 0.17226 | pass | extracted pb_core, pb_pi |
+| q_smp | -0.2 to 0.2 nC | 1.24095e-06 nC (at least -0.2, at most 0.2) at ff_hot; 3 values from 9.4393e-07 to 1.2409e-06 | pass | extracted pb_core, pb_pi |
+| q_smp_fall | -0.2 to 0.2 nC | 8.01548e-07 nC (at least -0.2, at most 0.2) at ff_hot; 3 values from 4.2264e-07 to 8.0155e-07 | pass | extracted pb_core, pb_pi |
+| idd_active_twin | at most 8 uA | 6.66761 uA (at most 8) at tt ocen=1 | pass | extracted pb_core, pb_pi |
+| idd_sleep_twin | at most 100 nA | 10.5484 nA (at most 100) at ff_hot ocen=1 temp=70; 3 values from 3.016 to 10.548 | pass | extracted pb_core, pb_pi |
+| leak_twin | -2 to 2 nA | 0.0359743 nA (at least -2, at most 2) at ff_hot ocen=1; 3 values from 0.030547 to 0.035974 | pass | extracted pb_core, pb_pi |
+| settle_twin | at most 8 ms | 5.23816 ms (at most 8) at ss_cold ocen=1 vdl0=0.2; 6 values from 4.7832 to 5.2382 | pass | extracted pb_core, pb_pi |
+| twin_end | -20 to 20 mV | -2.54835 mV (at least -20, at most 20) at ff_hot cath=1.2; 6 values from -2.5484 to -0.14821 | pass | model |
+| twin_ipcc_q | at most 1.6 nC | 0.000353158 nC (at most 1.6) at ff_hot cath=1.2; 6 values from 0.00029911 to 0.00035316 | pass | model |
+| twin_err | -5 to 5 mV | -1.44783 mV (at least -5, at most 5) at ff_hot cath=1.2; 6 values from -1.4478 to -0.18185 | pass | model against extracted pb_core, pb_pi |
+| settle_6ms | at most 6 ms | 5.2381 ms (at most 6) at ss_cold vdl0=0.2; 6 values from 4.7831 to 5.2381 | pass (stretch) | extracted pb_core, pb_pi |
+| charge_on_0p2 | -0.2 to 0.2 nC | 0.00152425 nC (at least -0.2, at most 0.2) at tt; 3 values from 0.0014223 to 0.0015242 | pass (stretch) | extracted pb_core, pb_pi |
+| charge_off_0p2 | -0.2 to 0.2 nC | 0.000924684 nC (at least -0.2, at most 0.2) at ss_cold; 3 values from 0.00062668 to 0.00092468 | pass (stretch) | extracted pb_core, pb_pi |
 | core_pm | at least 45 deg | 69.8548 deg (at least 45) at ff_hot; 3 values from 69.855 to 77.698 | pass | extracted pb_core |
+| pi_window_gain | 20.5 to 38.1 V/V | 25.6228 V/V (at least 20.5, at most 38.1) at ss_cold; 3 values from 25.623 to 28.462 | pass | extracted pb_pi |
 
-In padbalancer: extracted pb_core; schematic pb_ls, pb_ls_static, pb_bias, pb_ota, pb_rel and 3 more.
+In padbalancer: extracted pb_core, pb_pi; schematic pb_ls, pb_ls_static, pb_bias, pb_ota, pb_rel and 2 more.
 
 Two rows are open and stand in `signoff/pending`, each with the attempts made on it recorded in
 the design notes:
 
-- `oc_gain`, the track's gain per cycle, is 1.01 nA/mV at tt (row `oc_gain_typical`) but 0.70 at
-  ss_cold and 1.60 at ff_hot, against 0.742 to 1.378. Every bias current comes from the beta
+- `oc_gain`, the track's gain per cycle, is 0.96 nA/mV at tt (row `oc_gain_typical`) but 0.66 at
+  ss_cold and 1.50 at ff_hot, against 0.742 to 1.378. Every bias current comes from the beta
   multiplier and goes as 1/R, both transconductances follow it, and the gain goes as
-  1/(R^2 C), which the kit's R and C corners spread by about 2.2 against the 1.86 that +-30 %
-  allows. Four designs of the input pair are recorded in the pb_pi design notes.
+  1/(R^2 C), which the kit's R and C corners spread by about 2.3 against the 1.86 that +-30 %
+  allows. Four designs of the input pair are recorded in the pb_pi design notes. Drawing pb_pi
+  lowered the gain by about 5 % at every corner, because the extraction adds the metal over C_p's
+  top plate to C_p (pb_pi design notes, section Layout).
 - `vdd_on_ff_4v5`, a 1 ms supply ramp at ff, 70 C and 4.5 V, puts 1.00 nC into the electrode
   against 1 nC, because the core's amplifier starts with VO at VDD and leaves that state only
   near 2.65 V. Four attempts to hold the release for it are recorded in the pb_rel design notes.
 
-The model's twin-track rows (`twin_end`, `twin_ipcc_q`) are not built yet and stand in the same
-list. The window's edges keep 8.5 mV to their limits where the crossings meet mismatch, short of
+On the model, from reset with the cathodic phase 20 % strong or weak, every gap from 81 to 100
+ends within 2.6 mV of zero residue at every corner, and the IPCC puts under 0.001 nC into the
+electrode in gap 100. Three cycles on transistors, started from the model's state at the end of
+gap 95, end within 1.5 mV of the model's.
+The window's edges keep 8.5 mV to their limits where the crossings meet mismatch, short of
 the 10 mV the design aims at, which no row holds (pb_core design notes). The crossings report,
-`doc/crossings.rst`, is from the final core and shows `oc_gain` out of its limits at three of
-the four crossings as well.
+`doc/crossings.rst`, is from the final core before pb_pi was drawn and shows `oc_gain` out of its
+limits at three of the four crossings as well.
 
 The records too long for CI are in `doc/records/`: the window over 300 mismatch samples at each
 corner (`window_mc.rst`), the model's 100,000-cycle and monophasic runs (`longrun.rst`), the twin
