@@ -206,6 +206,15 @@ the model settles at -2.37 mV at tt, and the transistor check reads within 1.5 m
 corner (``signoff sim signoff/padbalancer.toml model --corner CORNER --at cath=1.2,0.8``, run on
 2026-12-21 before commit edbe8f5 with this model).
 
+Two faults of the first cut were met on the way. The output stage's drift asleep was first a
+constant slope of IOC while EN is low. At the operating point, which is solved asleep, only the
+state's 1000 s hold conductance stood against that slope, and the model came up with IOC at its
+full scale, 64.7 nA, where the transistors read -17 nA. The drift is now a relaxation towards an
+offset, which has a finite operating point. Then the bench's first runs of both factors gave the
+same model figures: the deck's parameter setter changed only the first .param line naming
+``cath``, which in a model deck is the corner header's, so the bench's own line kept 1.2. The
+setter now changes every line that names the parameter, and a unit test holds it.
+
 The sign-off run of 2026-12-21 10:54 UTC on commit 0698eed (``.ci/run`` in a clean clone, pb_core
 and pb_pi extracted) gave these figures from the ``model`` bench's twin runs. The gain and the null
 are the track bench's, on the transistors and on the calibrated model. The end residue is the
