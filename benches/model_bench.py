@@ -176,6 +176,24 @@ def compile_model(folder):
     return osdi
 
 
+def ipcc_jobs(folder, header, netlist):
+    """Start the IPCC's fit runs on transistors: the window sweep, the step and the wake-up."""
+    head = DECK_HEAD.format(header=header, netlist=netlist, root=ROOT)
+    return [
+        start(os.path.join(folder, "sweep"), "sweep", SWEEP_DECK.format(head=head)),
+        start(os.path.join(folder, "lag"), "lag", LAG_DECK.format(head=head)),
+        start(os.path.join(folder, "wake"), "wake", transistor_deck(
+            os.path.join(ROOT, "benches", "wake.sp"), header, netlist)),
+    ]
+
+
+def ipcc_fit(folder):
+    """The IPCC's fitted law and loop, and its wake-up time, from the runs of ipcc_jobs()."""
+    fitted = read_fit(os.path.join(folder, "sweep"), os.path.join(folder, "lag"))
+    wake = measure.wake(os.path.join(folder, "wake"))["wake_us"] * 1e-6
+    return fitted, wake
+
+
 def read_fit(sweep_folder, lag_folder):
     """Both drivers from the triangular sweep, the loop and the supply currents from the step run."""
     table = measure.read_table(os.path.join(sweep_folder, "sweep.dat"), ["time", "x", "isink"])
@@ -465,25 +483,19 @@ def twin_main(folder, header, netlist, cath):
     began = time.monotonic()
     osdi = compile_model(folder)
     corner = corner_lines(header)
-    head = DECK_HEAD.format(header=header, netlist=netlist, root=ROOT)
-    folders = {name: os.path.join(folder, name)
-               for name in ("sweep", "lag", "wake", "track", "ioc_source", "ioc_sink")}
+    folders = {name: os.path.join(folder, name) for name in ("track", "ioc_source", "ioc_sink")}
 
     def full_scale_deck(side):
         text = transistor_deck(os.path.join(ROOT, "benches", "ioc_fs.sp"), header, netlist)
         return set_params(text, fs=side)
 
     finish(
-        start(folders["sweep"], "sweep", SWEEP_DECK.format(head=head)),
-        start(folders["lag"], "lag", LAG_DECK.format(head=head)),
-        start(folders["wake"], "wake", transistor_deck(
-            os.path.join(ROOT, "benches", "wake.sp"), header, netlist)),
+        *ipcc_jobs(folder, header, netlist),
         start(folders["track"], "track", track_deck(header, netlist)),
         start(folders["ioc_source"], "ioc_fs", full_scale_deck(1)),
         start(folders["ioc_sink"], "ioc_fs", full_scale_deck(-1)),
     )
-    fitted = read_fit(folders["sweep"], folders["lag"])
-    wake = measure.wake(folders["wake"])["wake_us"] * 1e-6
+    fitted, wake = ipcc_fit(folder)
     temp = os.environ.get("SIGNOFF_TEMP")
     if temp is None:
         raise BenchError("SIGNOFF_TEMP is not set")
@@ -563,22 +575,14 @@ def main():
         corner = corner_lines(header)
 
         # transistors: the fit runs, the wake-up and one gap from +200 mV, side by side
-        sweep_folder = os.path.join(folder, "sweep")
-        lag_folder = os.path.join(folder, "lag")
-        wake_folder = os.path.join(folder, "wake")
         gap_folder = os.path.join(folder, "gap")
-        head = DECK_HEAD.format(header=header, netlist=netlist, root=ROOT)
         finish(
-            start(sweep_folder, "sweep", SWEEP_DECK.format(head=head)),
-            start(lag_folder, "lag", LAG_DECK.format(head=head)),
-            start(wake_folder, "wake", transistor_deck(
-                os.path.join(ROOT, "benches", "wake.sp"), header, netlist)),
+            *ipcc_jobs(folder, header, netlist),
             start(gap_folder, "gap", transistor_deck(
                 os.path.join(ROOT, "benches", "gap.sp"), header, netlist,
                 [f".param vdl0={VDL0}"])),
         )
-        fitted = read_fit(sweep_folder, lag_folder)
-        wake = measure.wake(wake_folder)["wake_us"] * 1e-6
+        fitted, wake = ipcc_fit(folder)
         transistor = gap_figures(gap_folder)
         card = model_card(fitted, wake)
         transistor_s = time.monotonic() - began

@@ -395,3 +395,12 @@ def hline(cell, layer, x1, x2, y, width=0.3):
 
 def vline(cell, layer, x, y1, y2, width=0.4):
     return rect(cell, layer, (x - width / 2, min(y1, y2) - 0.2, x + width / 2, max(y1, y2) + 0.2))
+
+
+def write(name, draw, default):
+    """Draw one block into its own library and write it to the path on the command line."""
+    out = sys.argv[1] if len(sys.argv) > 1 else default
+    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    draw(library.new_cell(name))
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    library.write_gds(out)

@@ -1,14 +1,12 @@
 # pb_core layout: feedback network, OTA and class-B driver, drawn flat with gdstk
 import math
-import os
-import sys
 
 import gdstk
 
 from devices import (
     DOWN, ENDCAP, FLAT, IMPLANT, RES_HEAD, RES_PITCH, SD, UP, centre, contact_row, cut, cuts,
     drop, dummy_tie, extend, fingers, gate_bar, grow, hline, join_strip, mim, mos, pin, place,
-    poly_contact, rect, res_markers, res_segment, snap, strip_centre, tap, via, vline, wire,
+    poly_contact, rect, res_markers, res_segment, snap, strip_centre, tap, via, vline, wire, write,
 )
 
 
@@ -872,8 +870,4 @@ def draw_core(cell):
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pb_core.gds"
-    library = gdstk.Library("pb_core", unit=1e-6, precision=1e-9)
-    draw_core(library.new_cell("pb_core"))
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    library.write_gds(out)
+    write("pb_core", draw_core, "build/gds/pb_core.gds")

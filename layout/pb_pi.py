@@ -1,12 +1,7 @@
 # pb_pi layout: Gm, output steering, follower and the MIM stack, drawn flat with gdstk
-import os
-import sys
-
-import gdstk
-
 from devices import (
     ENDCAP, HEAD, SD, centre, drop, dummy_tie, extend, fingers, gate_bar, hline, join_strip, mim,
-    pin, rect, strip_centre, tap, via, vline,
+    pin, rect, strip_centre, tap, via, vline, write,
 )
 
 # The transistors sit above the capacitors. From the bottom: VSS rail, bias block (NB), the
@@ -457,8 +452,4 @@ def draw(cell):
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pb_pi.gds"
-    library = gdstk.Library("pb_pi", unit=1e-6, precision=1e-9)
-    draw(library.new_cell("pb_pi"))
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    library.write_gds(out)
+    write("pb_pi", draw, "build/gds/pb_pi.gds")
