@@ -197,7 +197,7 @@ own loop.
 ![pb_core layout](doc/pb_core_layout.png)
 
 The track's integrator, `pb_pi`, is drawn the same way by `layout/pb_pi.py` (13,263 um2, 102 by
-130 um, from `signoff run signoff/pb_pi.toml`). Gm's input pair is a common centroid of two units
+130 um, the LVS area figure of `signoff run signoff/pb_pi.toml` in the run above). Gm's input pair is a common centroid of two units
 a side (DABD over DBAD) with dummies, the mirror stacks share their gates with their diodes, and
 C_int (four units) and C_p sit below the transistors as MIM squares. Both scripts take their
 devices from `layout/devices.py`. `signoff run signoff/pb_pi.toml` checks DRC in both decks, LVS
