@@ -85,7 +85,9 @@ The figures below come from the sign-off run of 2026-12-21 10:54 UTC on commit 0
 `.ci/run` in a clean clone with an empty HOME (28 min 9 s in all, on 8 cores with nothing else
 running). `signoff run signoff/padbalancer.toml` ended SIGNOFF OPEN in 1648 s, and
 `signoff run signoff/pb_core.toml` and `signoff run signoff/pb_pi.toml` ended SIGNOFF PASS in 10 s
-and 12 s, 27 min 50 s of sign-off in all. The table is written from their `report.json` by
+and 12 s, 27 min 50 s of sign-off in all. A second such run on commit 087a330, after two shared
+functions replaced repeated code with shapes and fitted figures unchanged, gave the same table in
+1501, 12 and 13 s (25 min 44 s in all). The table is written from their `report.json` by
 `doc/results_table.py`, and the datasheet, `doc/datasheet.rst`, comes from the same run. Corners are
 tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, high R and C) and ff_hot (5.5 V, 70 C, low R and C). Each
 result is the worst value over the row's corners and samples, with the range. Every transistor
