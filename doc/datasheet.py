@@ -520,11 +520,14 @@ def main():
         "   * - OCEN",
         "     - twin-track mode, static; low leaves the track unpowered and IOC at zero",
         "   * - SMP",
-        "     - the track's sample request, high for the first 300 us of each gap",
+        "     - the track's sample request, high for the first 300 us of each gap, and low while EN is low",
         "   * - RST",
-        "     - while high, the track's integrator returns to zero correction",
+        "     - while high, the track's integrator returns to zero correction; high only while EN is high",
         "   * - IOC",
         "     - correction into the stimulator's cathodic DAC bias, positive out of the pin, pin at 0.3 to 1.5 V",
+        "",
+        "SMP and RST must be low whenever EN is low. Held high while the macro sleeps, RST makes the",
+        "sleep supply current fail its limit, and SMP uses the same level shifter.",
         "",
         "Operating conditions",
         "--------------------",
@@ -678,6 +681,15 @@ def main():
              f"{max(v for _, v in loss):.3g} nA from VDD afterwards at 70 C (transistors).", ""])
     else:
         add(["EN while the macro is awake; the run gave no value.", ""])
+    add([
+        "Power-up",
+        "~~~~~~~~",
+        "",
+        "The rows vdd_on and vdd_on_ff_4v5 ramp VDD from 0 in 10 us to 1 ms with EN already high.",
+        "With EN high on a slower ramp the charge into the electrode grows with the ramp time and",
+        "fails their 1 nC on a 10 ms ramp, so hold EN low until VDD is within its range.",
+        "",
+    ])
     with open(os.path.join(ROOT, "doc", "datasheet.rst"), "w") as handle:
         handle.write("\n".join(text) + "\n")
     print("doc/datasheet.rst")

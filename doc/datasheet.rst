@@ -56,11 +56,14 @@ Pins
    * - OCEN
      - twin-track mode, static; low leaves the track unpowered and IOC at zero
    * - SMP
-     - the track's sample request, high for the first 300 us of each gap
+     - the track's sample request, high for the first 300 us of each gap, and low while EN is low
    * - RST
-     - while high, the track's integrator returns to zero correction
+     - while high, the track's integrator returns to zero correction; high only while EN is high
    * - IOC
      - correction into the stimulator's cathodic DAC bias, positive out of the pin, pin at 0.3 to 1.5 V
+
+SMP and RST must be low whenever EN is low. Held high while the macro sleeps, RST makes the
+sleep supply current fail its limit, and SMP uses the same level shifter.
 
 Operating conditions
 --------------------
@@ -821,4 +824,11 @@ VDDL missing
 The level shifter's outputs default to sleep when VDDL is absent, so the macro parks its
 drivers and draws only leakage whatever EN does. The ``vddl_loss`` bench collapses VDDL and
 EN while the macro is awake and reads 1.25 to 4.05 nA from VDD afterwards at 70 C (transistors).
+
+Power-up
+~~~~~~~~
+
+The rows vdd_on and vdd_on_ff_4v5 ramp VDD from 0 in 10 us to 1 ms with EN already high.
+With EN high on a slower ramp the charge into the electrode grows with the ramp time and
+fails their 1 nC on a 10 ms ramp, so hold EN low until VDD is within its range.
 

@@ -287,3 +287,9 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
        difference. The row holds the design value, 1.06 nA per mV per cycle, +-30 %.
      - ``oc_gain`` and ``test_track_gain_and_null_known``.
 
+   * - D1
+     - RST high asleep breaks the sleep current limit; EN high on a slow VDD ramp puts over 1 nC
+       into E.
+     - A
+     - Documents: SMP and RST low while EN low; EN low until VDD is in range.
+     - No run.

@@ -55,12 +55,15 @@ from their layouts.
 | EN | high in the gap, low during the pulse; low or VDDL missing means sleep | 0 or VDDL |
 | E | working electrode | 0 to VDD |
 | OCEN | twin-track mode, static; low leaves the track unpowered and IOC at zero | 0 or VDDL |
-| SMP | sample request, high for the first 300 us of each gap | 0 or VDDL |
-| RST | while high, the integrator returns to zero correction | 0 or VDDL |
+| SMP | sample request, high for the first 300 us of each gap, and low while EN is low | 0 or VDDL |
+| RST | while high, the integrator returns to zero correction; high only while EN is high | 0 or VDDL |
 | IOC | correction into the stimulator's cathodic DAC bias, positive out of the pin | ±40 nA and more, pin at 0.3 to 1.5 V |
 
+SMP and RST must be low whenever EN is low. Held high while the macro sleeps, RST makes the sleep
+supply current fail its limit, and SMP uses the same level shifter.
+
 The top keeps the five IPCC pins first, then OCEN, SMP, RST and IOC. With OCEN low every row of
-the specification is judged as before, and the track's inputs may stay low. The bench's
+the specification is judged as before, and the track's inputs must stay low. The bench's
 stimulator scales its cathodic amplitude by 1 + IOC/110 nA, so 40 nA corrects 36 %.
 
 | block | what it does |
