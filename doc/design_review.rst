@@ -288,8 +288,7 @@ signoff/padbalancer.toml`` at tt, ss_cold and ff_hot unless the row says otherwi
      - ``oc_gain`` and ``test_track_gain_and_null_known``.
 
    * - D1
-     - RST high asleep breaks the sleep current limit; EN high on a slow VDD ramp puts over 1 nC
-       into E.
+     - RST high asleep fails idd_sleep; EN high on a slow VDD ramp fails vdd_on's 1 nC.
      - A
-     - Documents: SMP and RST low while EN low; EN low until VDD is in range.
-     - No run.
+     - Documents: SMP, RST low while EN low; EN low until VDD in range.
+     - None; ``idd_sleep`` and ``vdd_on`` keep within these conditions.
